@@ -1,0 +1,37 @@
+pohsi small-signal response
+* include
+.include ip/pohsi.sp
+
+* sources
+vdd vdd 0 {vdd}
+ibias 0 ibias dc 0.5n
+ribias ibias 0 1T
+cibias ibias 0 1p
+iin 0 in dc 0 ac 1n
+rin in 0 1T
+cin in 0 1p
+
+* device under test
+xdut vdd 0 ibias in out pohsi
+
+* load, output current read as 1 V per nA
+cload out 0 1p
+rload out sense 100k
+vsense sense load 0
+vload load 0 {vload}
+hread read 0 vsense 1e9
+
+.control
+set num_threads=1
+save v(read)
+op
+ac dec 50 1 10k
+meas ac gain10 find vdb(read) at=10
+let edge = gain10 - 3
+meas ac corner when vdb(read)=edge fall=1
+let met = (abs(gain10) <= 1) * (corner >= 110) * (corner <= 200)
+echo "gain_db = $&gain10"
+echo "f3db_hz = $&corner"
+echo "window_met = $&met"
+.endc
+.end

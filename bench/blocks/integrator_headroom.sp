@@ -1,0 +1,112 @@
+pohsi integrator, saturation margins at rest and at the m = 30 peaks
+
+* parameters
+* dphase is the phase difference in nA (15 at the m = 30 peak), at a geometric mean of 0.5 nA.
+.param dphase=0
+.param phaseu={(dphase+sqrt(dphase*dphase+1))/2}
+.param phasel={(-dphase+sqrt(dphase*dphase+1))/2}
+
+* supplies
+vdd vdd 0 {vdd}
+
+* bias
+ibias vdd nb 0.5n
+rbias vdd nb 1T
+cbias vdd nb 1p
+xbias vdd 0 nb vref pb io2 io1 io3 pohsi_bias
+vio3 vdd io3 0
+
+* input phases through kit mirrors
+iinu vdd ginu {phaseu*1n}
+rinu vdd ginu 1T
+cinu vdd ginu 1p
+xinu0 ginu ginu 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xinu1 xu1 ginu 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
+iinl vdd ginl {phasel*1n}
+rinl vdd ginl 1T
+cinl vdd ginl 1p
+xinl0 ginl ginl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xinl1 xl1 ginl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* device under test, wired as integrator 1
+xi1 vdd 0 vref pb nb io1 xu1 xl1 ou11 ou12 0 ol11 ol12 0 pohsi_integrator
+vfbu xu1 ol11 0
+vfbl xl1 ou11 0
+
+* next stage
+vxu xu2 ou12 0
+vxl xl2 ol12 0
+xi2 vdd 0 vref pb nb io2 xu2 xl2 ou21 0 0 ol21 0 0 pohsi_integrator
+vfbu2 xu2 ol21 0
+vfbl2 xl2 ou21 0
+
+.control
+set num_threads=1
+let worst = 10
+let worst_phase = 0
+let worst_device = 0
+let failed = 0
+
+foreach dval 0 15 -15
+  alterparam dphase = $dval
+  reset
+  op
+
+  * a failed operating point turns into a transient one, so check that the state reached the input
+  let state = 1e9*(i(vxu)-i(vxl))
+  if abs(state-$dval) > 0.2*abs($dval)+0.3
+    let failed = failed+1
+    echo operating point missed at dphase $dval, state $&state nA
+  end
+
+  * saturation margins, 0.12 V each
+  let vdd_v = v(vdd)
+  let margin = vector(22)
+  let margin[0] = vdd_v-v(xi1.sl)
+  let margin[1] = vdd_v-v(xi1.su)
+  let margin[2] = vdd_v-v(xi1.sb)
+  let margin[3] = vdd_v-v(xi1.sau)
+  let margin[4] = vdd_v-v(xi1.sal)
+  let margin[5] = v(xi1.sl)-v(xi1.phl)
+  let margin[6] = v(xi1.sl)-v(xi1.dl)
+  let margin[7] = v(xi1.su)-v(xi1.du)
+  let margin[8] = v(xi1.su)-v(xi1.phu)
+  let margin[9] = v(xi1.sb)-v(xi1.db)
+  let margin[10] = v(xi1.sau)-v(xi1.vcap)
+  let margin[11] = v(xi1.sau)-v(xu1)
+  let margin[12] = v(xi1.sal)-v(xi1.icl)
+  let margin[13] = v(xi1.sal)-v(xl1)
+  let margin[14] = v(xi1.dl)
+  let margin[15] = v(xi1.du)
+  let margin[16] = v(xi1.db)
+  let margin[17] = v(xi1.vcap)
+  let margin[18] = v(xu1)
+  let margin[19] = v(xl1)
+  let margin[20] = v(xu2)
+  let margin[21] = v(xl2)
+  let margin = margin-0.12
+  let index = 0
+  while index < 22
+    if margin[index] < worst
+      let worst = margin[index]
+      let worst_phase = $dval
+      let worst_device = index
+    end
+    let index = index+1
+  end
+  let smallest = vecmin(margin)
+  let vx = v(vdd)-v(vref)
+  echo dphase $dval vx $&vx V
+  echo dphase $dval smallest margin $&smallest V
+end
+
+* devices by number: 0 to 4 tails (E-cell L, E-cell U, B, AU, AL), 5 to 13 loop devices
+* (q1 q2 q3 q4 b2 a1u a2u a1l a2l), 14 to 17 sinks (E-cell L, E-cell U, Icosh, Icap_L),
+* 18 to 21 the sinks at the X nodes of this stage and the next
+echo integrator_margin_v = $&worst
+echo margin_worst_device = $&worst_device
+echo margin_worst_dphase_na = $&worst_phase
+echo margin_failed_points = $&failed
+.endc
+
+.end

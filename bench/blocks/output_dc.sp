@@ -1,0 +1,102 @@
+* output_dc: output stage transfer from a geometric-mean phase pair
+
+* parameters
+.param i0 = 500p
+.csparam i0 = 500p
+
+* sources
+VDD vdd 0 {vdd}
+I0 0 nb {i0}
+RNB nb 0 1T
+CNB nb 0 1p
+
+* phase pair as sinks out of IU and IL, u_U - u_L = v(diff) nA and u_U u_L = (0.5 nA)^2
+VDIFF diff 0 0
+BU iu 0 I = 1n * (v(diff) / 2 + sqrt(v(diff) * v(diff) / 4 + 0.25))
+BL il 0 I = 1n * (-v(diff) / 2 + sqrt(v(diff) * v(diff) / 4 + 0.25))
+* drains of the integrator sinks
+RU iu 0 1T
+CU iu 0 10f
+RL il 0 1T
+CL il 0 10f
+IACU iu 0 dc 0 ac 0
+IACL il 0 dc 0 ac 0
+
+* bias block on its own supply, so VDD carries the output stage alone
+VDDB vdd_bias 0 {vdd}
+XBIAS vdd_bias 0 nb vref pb io1 io2 io3 pohsi_bias
+VIO1 io1 0 {vdd-1}
+VIO2 io2 0 {vdd-1}
+VIO3 io3 0 {vdd-1}
+
+* device under test
+XDUT vdd 0 pb nb iu il out pohsi_output
+
+* load
+ROUT out out_load 100k
+COUT out out_load 1p
+VSENSE out_load load 0
+VLOAD load 0 {vload}
+
+* control
+.control
+set num_threads=1
+save vdd diff vsense#branch vdd#branch iu il out xdut.upper_out xdut.lower_out xdut.turn_out
+op
+let op_rest_na = -i(vdd) / 1n
+let iu_v = v(iu)
+let il_v = v(il)
+print iu_v il_v
+
+* idle current from a short transient, checked against the operating point
+tran 10u 2m
+meas tran supply_avg avg vdd#branch from=1.5m to=2m
+let output_rest_na = -supply_avg / 1n
+let op_tran_rest_pct = 100 * abs(output_rest_na / op1.op_rest_na - 1)
+print output_rest_na op_tran_rest_pct
+
+dc vdiff -15 15 0.25
+let iout = i(vsense)
+let ideal = v(diff) * 1n
+let err = abs(iout - ideal)
+meas dc offset_a find iout at=0
+meas dc ip find iout at=0.5
+meas dc im find iout at=-0.5
+let output_offset_pa = offset_a / 1p
+let output_gain = (ip - im) / 1n
+let output_error_pct_i0 = 100 * vecmax(err) / i0
+let fit_err = abs(iout - offset_a - output_gain * ideal)
+let output_linearity_pct_i0 = 100 * vecmax(fit_err) / i0
+print output_gain output_offset_pa output_error_pct_i0 output_linearity_pct_i0
+
+* smallest drain-source voltage of the output-side devices over the sweep
+* The minimum falls on the phase that is nearly off, so it costs almost no accuracy.
+let vsd_upper = v(vdd) - v(xdut.upper_out)
+let vsd_upper_cascode = v(xdut.upper_out) - v(out)
+let vsd_lower = v(vdd) - v(xdut.lower_out)
+let vds_turn = v(xdut.turn_out)
+let vds_turn_cascode = v(out) - v(xdut.turn_out)
+let output_headroom_mv = 1000 * min(min(min(vecmin(vsd_upper), vecmin(vsd_upper_cascode)), min(vecmin(vsd_lower), vecmin(vds_turn))), vecmin(vds_turn_cascode))
+print output_headroom_mv
+
+* pole and delay of each phase path at rest
+alter vdiff dc = 0
+alter iacu acmag = 1
+ac dec 20 10 1meg
+let gain_u = mag(i(vsense))
+let phase_u = cph(i(vsense))
+meas ac pole_u_hz when gain_u = 0.7071
+meas ac phase_u_150 find phase_u at=150
+let output_delay_u_us = -1e6 * phase_u_150 / (2 * pi * 150)
+print pole_u_hz output_delay_u_us
+alter iacu acmag = 0
+alter iacl acmag = 1
+ac dec 20 10 1meg
+let gain_l = mag(i(vsense))
+let phase_l = cph(-1 * i(vsense))
+meas ac pole_l_hz when gain_l = 0.7071
+meas ac phase_l_150 find phase_l at=150
+let output_delay_l_us = -1e6 * phase_l_150 / (2 * pi * 150)
+print pole_l_hz output_delay_l_us
+.endc
+.end

@@ -1,0 +1,100 @@
+pohsi headroom windows
+* parameters: the devices used in the loops, tails, shifters and copies
+.param i0=0.5n
+.param loop_w=8 loop_l=4
+.param tail_w=20 tail_l=1
+.param shift_w=20 shift_l=1
+.param copy_w=4 copy_l=10
+.param shift_i=0.25n
+
+* sources
+vdd vdd 0 {vdd}
+ibias 0 nb dc {i0}
+ribias nb 0 1T
+cibias nb 0 1p
+
+* the real bias block gives VREF
+xbias vdd 0 nb vref pb io1 io2 io3 pohsi_bias
+cvref vref 0 1p
+vio1 io1 vref 0.1
+vio2 io2 vref 0.1
+vio3 io3 vref 0.1
+
+* loop device at rest (0.5 nA), at a divider rest (1 nA) and at the m = 30 peaks (15 and 16 nA)
+xloop_rest d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w={loop_w} l={loop_l} as={loop_w*0.29} ad={loop_w*0.29} ps={2*(loop_w+0.29)} pd={2*(loop_w+0.29)}
+iloop_rest d1 0 0.5n
+xloop_peak d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w={loop_w} l={loop_l} as={loop_w*0.29} ad={loop_w*0.29} ps={2*(loop_w+0.29)} pd={2*(loop_w+0.29)}
+iloop_peak d2 0 15n
+xloop_divider d3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w={loop_w} l={loop_l} as={loop_w*0.29} ad={loop_w*0.29} ps={2*(loop_w+0.29)} pd={2*(loop_w+0.29)}
+iloop_divider d3 0 16n
+
+* tail at rest (1 nA) and at the Icosh peak (31 nA)
+xtail_rest d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} as={tail_w*0.29} ad={tail_w*0.29} ps={2*(tail_w+0.29)} pd={2*(tail_w+0.29)}
+itail_rest d4 0 1n
+xtail_peak d5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} as={tail_w*0.29} ad={tail_w*0.29} ps={2*(tail_w+0.29)} pd={2*(tail_w+0.29)}
+itail_peak d5 0 31n
+
+* level shifter
+xshift d6 d6 vdd vdd sky130_fd_pr__pfet_01v8 w={shift_w} l={shift_l} as={shift_w*0.29} ad={shift_w*0.29} ps={2*(shift_w+0.29)} pd={2*(shift_w+0.29)}
+ishift d6 0 {shift_i}
+
+* output load level
+vlevel level 0 {vload}
+
+* NMOS copy at the m = 30 peak
+xcopy d7 d7 0 0 sky130_fd_pr__nfet_01v8 w={copy_w} l={copy_l} as={copy_w*0.29} ad={copy_w*0.29} ps={2*(copy_w+0.29)} pd={2*(copy_w+0.29)}
+icopy vdd d7 15n
+
+.control
+set num_threads=1
+op
+let vref = v(vref)
+let vx = v(vdd) - vref
+let loop_rest = v(vdd) - v(d1)
+let loop_peak = v(vdd) - v(d2)
+let loop_divider = v(vdd) - v(d3)
+let tail_rest = v(vdd) - v(d4)
+let tail_peak = v(vdd) - v(d5)
+let shift = v(vdd) - v(d6)
+let copy_peak = v(d7)
+let swing = loop_peak - loop_rest
+
+* tails: the swinging E-cell and a divider pair at its peak
+let tail_ecell = v(vdd) - vref - swing - loop_rest - 0.12
+let tail_divider = v(vdd) - vref - loop_divider - 0.12
+
+* sink under a forced device, tail at its peak
+let sink = v(vdd) - tail_peak - shift - 0.12
+
+* forced device, its source lowest with the capacitor swung down
+let forced = vref - swing + loop_rest - v(vdd) + tail_rest + shift - 0.12
+
+* capacitor node above VSS, and the NMOS copy sinking from it
+let vcap = vref - swing - 0.12
+
+* output cascodes around OUT at vload
+let cascode_high = v(vdd) - v(level) - 0.24
+let cascode_low = v(level) - 0.24
+
+let margin = tail_ecell
+foreach window tail_divider sink forced vcap cascode_high cascode_low
+  if $window < margin
+    let margin = $window
+  end
+end
+echo "vref = $&vref"
+echo "vx = $&vx"
+echo "swing_v = $&swing"
+echo "vsg_loop_rest = $&loop_rest"
+echo "vsg_tail_peak = $&tail_peak"
+echo "vsg_shift = $&shift"
+echo "vgs_copy_peak = $&copy_peak"
+echo "margin_tail_ecell = $&tail_ecell"
+echo "margin_tail_divider = $&tail_divider"
+echo "margin_sink = $&sink"
+echo "margin_forced = $&forced"
+echo "margin_vcap = $&vcap"
+echo "margin_cascode = $&cascode_high"
+echo "margin_v = $&margin"
+.endc
+.end

@@ -1,0 +1,34 @@
+pohsi input-referred noise
+* include
+.include ip/pohsi.sp
+
+* sources
+vdd vdd 0 {vdd}
+ibias 0 ibias dc 0.5n
+ribias ibias 0 1T
+cibias ibias 0 1p
+iin 0 in dc 0 ac 1n
+rin in 0 1T
+cin in 0 1p
+
+* device under test
+xdut vdd 0 ibias in out pohsi
+
+* load, output current read as 1 V per nA
+cload out 0 1p
+rload out sense 100k
+vsense sense load 0
+vload load 0 {vload}
+hread read 0 vsense 1e9
+
+.control
+set num_threads=1
+op
+noise v(read) iin dec 20 1 150
+setplot noise2
+let in_pa = inoise_total * 1e12
+let out_pa = onoise_total * 1e3
+echo "in_rms_pa = $&in_pa"
+echo "out_rms_pa = $&out_pa"
+.endc
+.end

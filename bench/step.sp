@@ -1,0 +1,37 @@
+pohsi step response and reference excursion
+* include
+.include ip/pohsi.sp
+
+* parameters
+.param i0=0.5n
+
+* sources: a step of I0 at 1 ms, back at 15 ms, then a step of 30 I0 at 25 ms
+vdd vdd 0 {vdd}
+ibias 0 ibias dc {i0}
+ribias ibias 0 1T
+cibias ibias 0 1p
+iin 0 in dc 0 pwl(0 0 1m 0 1.01m {i0} 15m {i0} 15.01m 0 25m 0 25.01m {30*i0})
+rin in 0 1T
+cin in 0 1p
+
+* device under test
+xdut vdd 0 ibias in out pohsi
+
+* load, output current read as 1 V per nA
+cload out 0 1p
+rload out sense 100k
+vsense sense load 0
+vload load 0 {vload}
+hread read 0 vsense 1e9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(read) v(xdut.vref)
+tran 5u 40m 0 20u
+let out = v(read)
+let vref = v(xdut.vref)
+wrdata step.txt out vref
+.endc
+.end

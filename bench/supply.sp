@@ -1,0 +1,49 @@
+pohsi corner frequency against supply
+* include
+.include ip/pohsi.sp
+
+* sources
+vdd vdd 0 {vdd}
+ibias 0 ibias dc 0.5n
+ribias ibias 0 1T
+cibias ibias 0 1p
+iin 0 in dc 0 ac 1n
+rin in 0 1T
+cin in 0 1p
+
+* device under test
+xdut vdd 0 ibias in out pohsi
+
+* load, output current read as 1 V per nA
+cload out 0 1p
+rload out sense 100k
+vsense sense load 0
+vload load 0 {vload}
+hread read 0 vsense 1e9
+
+.control
+set num_threads=1
+save v(read)
+
+* low supply
+alter vdd dc=1.62
+op
+ac dec 50 1 10k
+meas ac gain_low find vdb(read) at=10
+let edge = gain_low - 3
+meas ac f3db_low when vdb(read)=edge fall=1
+
+* high supply
+alter vdd dc=1.98
+op
+ac dec 50 1 10k
+meas ac gain_high find vdb(read) at=10
+let edge = gain_high - 3
+meas ac f3db_high when vdb(read)=edge fall=1
+
+let shift = 100 * (f3db_high - f3db_low) / f3db_low
+echo "f3db_low_hz = $&f3db_low"
+echo "f3db_high_hz = $&f3db_high"
+echo "f3db_supply_shift_pct = $&shift"
+.endc
+.end

@@ -1,0 +1,42 @@
+pohsi distortion of a 10 Hz tone
+* include
+.include ip/pohsi.sp
+
+* parameters
+.param mi=10
+.param i0=0.5n
+
+* sources
+vdd vdd 0 {vdd}
+ibias 0 ibias dc {i0}
+ribias ibias 0 1T
+cibias ibias 0 1p
+iin 0 in dc 0 sin(0 {mi*i0} 10 0 0 0)
+rin in 0 1T
+cin in 0 1p
+
+* device under test
+xdut vdd 0 ibias in out pohsi
+
+* load, output current read as 1 V per nA
+cload out 0 1p
+rload out sense 100k
+vsense sense load 0
+vload load 0 {vload}
+hread read 0 vsense 1e9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(read) v(xdut.vref)
+tran 20u 250m 0 50u
+let out = v(read)
+let vref = v(xdut.vref)
+wrdata thd.txt out vref
+meas tran vref_min min v(xdut.vref) from=150m to=250m
+meas tran vref_max max v(xdut.vref) from=150m to=250m
+let vref_swing_mv = (vref_max - vref_min) * 1e3
+echo "vref_swing_mv = $&vref_swing_mv"
+.endc
+.end

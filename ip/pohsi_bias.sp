@@ -1,0 +1,98 @@
+* pohsi bias generator
+.subckt pohsi_bias VDD VSS NB VREF PB IO1 IO2 IO3
+
+* I0 diode
+XNB1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, I0/6
+XNB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, I0/6
+XNB3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, I0/6
+XNB4 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, I0/6
+XNB5 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, I0/6
+XNB6 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, I0/6
+
+* PB diode and its feed
+XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ PMOS unit, I0
+XPF1 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, six give I0
+XPF2 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, six give I0
+XPF3 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, six give I0
+XPF4 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, six give I0
+XPF5 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, six give I0
+XPF6 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, six give I0
+
+* Io1 sink
+XIO1_1 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIO1_2 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIO1_3 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIO1_4 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIO1_5 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIO1_6 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIO1_7 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIO1_8 io1_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 8 units set Io1
+XIOC1 IO1 NBC io1_low VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8  $ cascode, one per unit, not matched
+
+* Io2 sink
+XIO2_1 io2_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 6 units set Io2
+XIO2_2 io2_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 6 units set Io2
+XIO2_3 io2_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 6 units set Io2
+XIO2_4 io2_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 6 units set Io2
+XIO2_5 io2_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 6 units set Io2
+XIO2_6 io2_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 6 units set Io2
+XIOC2 IO2 NBC io2_low VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=6  $ cascode, one per unit, not matched
+
+* Io3 sink
+XIO3_1 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_2 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_3 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_4 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_5 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_6 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_7 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_8 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_9 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_10 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_11 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_12 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIO3_13 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
+XIOC3 IO3 NBC io3_low VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=13  $ cascode, one per unit, not matched
+
+* Io cascode bias
+* The unit sinks sit about 0.15 V above VSS, so Io does not follow VDD through the integrators' IO nodes.
+XCB1 NBC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ PMOS unit, I0
+XCB2 NBC NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ dense, one cascode VGS plus about 0.15 V
+
+* VREF reference chain
+XP1 ref_top ref_top VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ VSG part of Vx
+XN1 ref_top ref_top ref VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4  $ VGS part of Vx
+XR1 ref NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ I0 through the chain, not matched
+
+* VREF sensors
+* Sensors, folds and mirrors close a loop on VREF whose dominant pole is XCV. Rerun bias_vref
+* at every corner after changing any of them, because the loop rings with less capacitance.
+XS1 sink_fold ref_top VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=6  $ 6/4 of the chain
+XS2 source_node ref_top VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=6  $ 6/4 of the chain
+
+* sinking half
+XC1 sink_fold PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, above the sensor current
+XF1 sink_diode ref sink_fold sink_fold sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ fold, keeps the sensor drain above VREF
+XD1 sink_diode sink_diode VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ small, fast node
+XO1 VREF sink_diode VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16  $ copies of XD1
+
+* sourcing half
+XC2 source_node PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit, below the sensor current
+XD2 source_node source_node VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small, fast node
+XO2 VREF source_node VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2  $ copies of XD2
+
+* VREF decoupling
+XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=17  $ 31 pF, dominant pole of the VREF loop
+
+* estimated wire loads
+C_ref_top ref_top VSS 5f
+C_ref ref VSS 5f
+C_sink_fold sink_fold VSS 5f
+C_sink_diode sink_diode VSS 5f
+C_source_node source_node VSS 5f
+C_NBC NBC VSS 5f
+C_io1_low io1_low VSS 5f
+C_io2_low io2_low VSS 5f
+C_io3_low io3_low VSS 5f
+
+.ends pohsi_bias

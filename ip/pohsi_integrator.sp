@@ -1,0 +1,89 @@
+* Sinh lossy integrator cell: two dividers, sinh/cosh transconductor, MIM capacitor
+.subckt pohsi_integrator VDD VSS VREF PB NB IO XU XL OU1 OU2 OU3 OL1 OL2 OL3
+
+* E-cell L, Q2 forced at I_DC/2
+xq1 phl vcap sl sl sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ x_L out, W/L 10 stays exponential to 16 nA, small gate for the pole budget
+xq2 dl VREF sl sl sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ pairs with q1, mismatch is an offset
+xt1 sl gl VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ short for low VSG at 16 nA, narrow to keep its source and gate poles out, no matching
+xls1 VSS dl gl gl sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ low VSG for sink headroom, its gate cap bootstraps the tail gate
+xp1 gl PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
+xn1 dl NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ I_DC/2 = 6 units of I0/6
+
+* E-cell U, Q3 forced at I_DC/2
+xq3 du vcap su su sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as q1
+xq4 phu VREF su su sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ x_U out, as q1
+xt2 su gu VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
+xls2 VSS du gu gu sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
+xp2 gu PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
+xn2 du NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ I_DC/2 = 6 units of I0/6
+
+* x_U copies
+xmu0 phu phu VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 um2 per copy for gain mismatch
+xmu1 OU1 phu VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmu0
+xmu2 OU2 phu VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmu0
+xmu3 OU3 phu VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmu0
+xmuc db phu VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Icosh half, as xmu0
+
+* x_L copies
+xml0 phl phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 um2 per copy for gain mismatch
+xml1 OL1 phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xml0
+xml2 OL2 phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xml0
+xml3 OL3 phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xml0
+xmlc db phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Icosh half, as xml0
+
+* divider reference pair B, B2 forced at Icosh
+xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ Io diode, W/L as q1, sized for the pole budget, mismatch to a1u and a1l scales Icap
+xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xb1
+xtb sb gb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
+xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
+xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
+
+* divider U, A2U forced at XU
+xa1u vcap IO sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sources Icap_U into the capacitor, W/L as q1
+xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa1u
+xtau sau gau VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
+xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
+xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
+
+* divider L, A2L forced at XL
+xa1l icl IO sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ Icap_L into its mirror, W/L as q1
+xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa1l
+xtal sal gal VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
+xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
+xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
+
+* Icap_L mirror
+xmc0 icl icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 um2, its ratio is the L-phase gain
+xmc1 vcap icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmc0
+
+* integrating capacitor, 10 units of 29.2 um square
+xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ unit count sets the corner, bottom plate on VREF
+xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+
+* estimated wire loads
+cw1 vcap VSS 10f
+cw2 phu VSS 10f
+cw3 phl VSS 10f
+cw4 sl VSS 5f
+cw5 su VSS 5f
+cw6 dl VSS 5f
+cw7 du VSS 5f
+cw8 gl VSS 5f
+cw9 gu VSS 5f
+cw10 sb VSS 5f
+cw11 db VSS 5f
+cw12 gb VSS 5f
+cw13 sau VSS 5f
+cw14 gau VSS 5f
+cw15 sal VSS 5f
+cw16 gal VSS 5f
+cw17 icl VSS 5f
+.ends pohsi_integrator

@@ -1,0 +1,193 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write(tmp_path, names, columns, name="wave.txt"):
+    path = tmp_path / name
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    return str(path)
+
+
+def uneven_time(stop, points, seed=3):
+    # ngspice steps are uneven, so the tests are too
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time * stop / time[-1]
+
+
+# thd
+
+def test_thd_known_answer():
+    time = uneven_time(0.25, 20000)
+    value = 5e-9 * np.sin(2 * math.pi * 10 * time) + 1e-10 * np.sin(2 * math.pi * 30 * time + 0.3)
+    assert measure.thd_pct(time, value, 10, 0.15, 0.25) == pytest.approx(2.0, rel=0.01)
+
+
+def test_thd_counts_ninth_not_tenth():
+    time = uneven_time(0.25, 20000)
+    base = np.sin(2 * math.pi * 10 * time)
+    ninth = measure.thd_pct(time, base + 0.01 * np.sin(2 * math.pi * 90 * time), 10, 0.15, 0.25)
+    tenth = measure.thd_pct(time, base + 0.01 * np.sin(2 * math.pi * 100 * time), 10, 0.15, 0.25)
+    assert ninth == pytest.approx(1.0, rel=0.01)
+    assert tenth < 0.01
+
+
+def test_thd_window_must_hold_whole_periods():
+    time = uneven_time(0.25, 5000)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_pct(time, np.sin(2 * math.pi * 10 * time), 10, 0.15, 0.23)
+
+
+def test_thd_window_outside_run_fails():
+    time = uneven_time(0.2, 5000)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_pct(time, np.sin(2 * math.pi * 10 * time), 10, 0.15, 0.25)
+
+
+# rejection
+
+def test_rejection_known_answer_and_order():
+    time = uneven_time(0.15, 60000)
+    low = 2.5e-9 * np.sin(2 * math.pi * 10 * time)
+    high = 2.5e-12 * np.sin(2 * math.pi * 1500 * time)
+    assert measure.rejection_db(time, low + high, 10, 1500, 0.05, 0.15) == pytest.approx(60.0, abs=0.1)
+    # tones swapped: the figure turns negative, not the same
+    assert measure.rejection_db(time, low + high, 1500, 10, 0.05, 0.15) == pytest.approx(-60.0, abs=0.1)
+
+
+# step
+
+def step_wave(time, size, edge, overshoot):
+    value = np.zeros_like(time)
+    after = time >= edge
+    tau = 1e-3
+    elapsed = time[after] - edge
+    value[after] = size * (1 - np.exp(-elapsed / tau) * np.cos(elapsed / tau * 2.0))
+    peak = np.max(value[after]) - size
+    return value * 1.0, peak / size * 100
+
+
+def test_overshoot_rising_and_falling():
+    time = uneven_time(0.014, 20000)
+    value, expected = step_wave(time, 5e-10, 1e-3, None)
+    up = measure.overshoot_pct(time, value, (0.5e-3, 1e-3), 1e-3, (12e-3, 14e-3))
+    down = measure.overshoot_pct(time, -value, (0.5e-3, 1e-3), 1e-3, (12e-3, 14e-3))
+    assert up == pytest.approx(expected, rel=0.02)
+    assert down == pytest.approx(expected, rel=0.02)
+    assert 1 < up < 30
+
+
+def test_overshoot_scaled_step_is_same_percent():
+    time = uneven_time(0.014, 20000)
+    value, _ = step_wave(time, 5e-10, 1e-3, None)
+    one = measure.overshoot_pct(time, value, (0.5e-3, 1e-3), 1e-3, (12e-3, 14e-3))
+    two = measure.overshoot_pct(time, 2 * value + 1e-9, (0.5e-3, 1e-3), 1e-3, (12e-3, 14e-3))
+    assert one == pytest.approx(two, rel=1e-6)
+
+
+def test_overshoot_without_step_fails():
+    time = uneven_time(0.014, 2000)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, np.ones_like(time), (0.5e-3, 1e-3), 1e-3, (12e-3, 14e-3))
+
+
+def test_excursion_picks_worst_side():
+    time = uneven_time(0.04, 20000)
+    value = np.full_like(time, 0.6)
+    value[(time > 0.026) & (time < 0.027)] += 0.03
+    value[(time > 0.030) & (time < 0.031)] -= 0.05
+    assert measure.excursion(time, value, (0.02, 0.025), 0.025, 0.04) == pytest.approx(0.05)
+    value = 1.2 - value
+    assert measure.excursion(time, value, (0.02, 0.025), 0.025, 0.04) == pytest.approx(0.05)
+
+
+# settling
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 0.03, 30001)
+    value = 1 - np.exp(-time / 2e-3)
+    settled = measure.settle_time(time, value, 1.0, 0.05)
+    assert settled == pytest.approx(-2e-3 * math.log(0.05), abs=2e-6)
+
+
+def test_settle_time_never_settles():
+    time = np.linspace(0, 0.03, 3001)
+    assert measure.settle_time(time, time, 1.0, 0.05) is None
+
+
+def test_startup_figures(tmp_path):
+    time = np.linspace(0, 0.03, 30001)
+    slow = 0.6 * (1 - np.exp(-time / 4e-3))
+    fast = 0.3 * (1 - np.exp(-time / 1e-3))
+    supply = np.full_like(time, -40e-9)
+    wave = write(tmp_path, ["time", "slow", "fast", "supply"], [time, slow, fast, supply])
+    targets = tmp_path / "targets.txt"
+    targets.write_text("slow 0.6 0.003\nfast 0.3 0.003\n")
+    out = run_main(["startup", wave, "--targets", str(targets), "--supply", "supply", "--vdd", "1.8",
+                    "--i0", "0.5e-9", "--power-window", "0.025", "0.03"])
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["settle_ms"]) == pytest.approx(-4 * math.log(0.003 / 0.6), rel=0.01)
+    assert float(figures["power_nw"]) == pytest.approx(1.8 * 40.5, rel=1e-6)
+
+
+def test_startup_stuck_probe_fails_the_row(tmp_path):
+    time = np.linspace(0, 0.03, 3001)
+    stuck = np.full_like(time, 1.62)
+    wave = write(tmp_path, ["time", "vref", "supply"], [time, stuck, -np.ones_like(time) * 1e-9])
+    targets = tmp_path / "targets.txt"
+    targets.write_text("vref 0.45 0.002\n")
+    out = run_main(["startup", wave, "--targets", str(targets), "--supply", "supply", "--vdd", "1.62",
+                    "--i0", "0.5e-9", "--power-window", "0.025", "0.03"])
+    assert "settle_ms = 1000" in out
+
+
+# inputs that must fail
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["thd", str(tmp_path / "none.txt"), "--signal", "y", "--f0", "10",
+                         "--start", "0.15", "--stop", "0.25"]) == 1
+
+
+def test_garbled_file_fails(capsys):
+    path = os.path.join(CASES, "garbled_wrdata.txt")
+    assert measure.main(["thd", path, "--signal", "out", "--f0", "10",
+                         "--start", "0.15", "--stop", "0.25"]) == 1
+    assert "not numbers" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path):
+    time = uneven_time(0.25, 2000)
+    wave = write(tmp_path, ["time", "other"], [time, np.sin(2 * math.pi * 10 * time)])
+    assert measure.main(["thd", wave, "--signal", "out", "--f0", "10",
+                         "--start", "0.15", "--stop", "0.25"]) == 1
+
+
+def test_garbled_targets_fail(tmp_path):
+    time = np.linspace(0, 0.03, 301)
+    wave = write(tmp_path, ["time", "a", "supply"], [time, time, time])
+    targets = tmp_path / "targets.txt"
+    targets.write_text("a 0.1\n")
+    assert measure.main(["startup", wave, "--targets", str(targets), "--supply", "supply",
+                         "--vdd", "1.8", "--i0", "0.5e-9", "--power-window", "0.025", "0.03"]) == 1
+
+
+def run_main(argv):
+    import contextlib
+    import io
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        assert measure.main(argv) == 0
+    return buffer.getvalue()

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Transient figures of the pohsi benches, read from ngspice wrdata files."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata files
+
+def read_wrdata(path):
+    """Columns of a file written with wr_singlescale and wr_vecnames set."""
+    if not os.path.isabs(path) and not os.path.exists(path) and "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0]
+    try:
+        rows = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers")
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path} has {len(names)} names but rows of another length")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} has a time column that runs backwards")
+    return {name: rows[:, i] for i, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column {name} (have {', '.join(data)})")
+    return data[name]
+
+
+# window and resampling
+
+def window(time, value, start, stop, points=None):
+    """Uniform samples over [start, stop), the end point left out so that whole periods tile."""
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start} to {stop} s lies outside the run (0 to {time[-1]} s)")
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < 16:
+        raise MeasureError(f"only {inside} time points in the window {start} to {stop} s")
+    if points is None:
+        points = max(4096, 4 * inside)
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, frequency, start, stop):
+    """Peak amplitude of one frequency over a window of whole periods."""
+    periods = (stop - start) * frequency
+    if periods < 0.999 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"{frequency} Hz does not fit a whole number of periods in {stop - start} s")
+    grid, samples = window(time, value, start, stop)
+    phase = 2 * math.pi * frequency * (grid - start)
+    real = 2 * np.mean(samples * np.cos(phase))
+    imag = 2 * np.mean(samples * np.sin(phase))
+    return math.hypot(real, imag)
+
+
+def thd_pct(time, value, fundamental, start, stop, harmonics=range(2, 10)):
+    base = tone(time, value, fundamental, start, stop)
+    if base <= 0:
+        raise MeasureError("the fundamental is absent")
+    power = sum(tone(time, value, k * fundamental, start, stop) ** 2 for k in harmonics)
+    return 100 * math.sqrt(power) / base
+
+
+def rejection_db(time, value, passed, rejected, start, stop):
+    high = tone(time, value, rejected, start, stop)
+    low = tone(time, value, passed, start, stop)
+    if high <= 0 or low <= 0:
+        raise MeasureError("a tone is absent")
+    return 20 * math.log10(low / high)
+
+
+def overshoot_pct(time, value, before, after, end):
+    """Overshoot of a step in either direction, in percent of the step.
+
+    before: (start, stop) of the settled level ahead of the step; after: the time
+    the step starts; end: (start, stop) of the settled level after it.
+    """
+    initial = np.mean(window(time, value, *before)[1])
+    final = np.mean(window(time, value, *end)[1])
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the output did not step")
+    _, response = window(time, value, after, end[1])
+    peak = np.max(response) if step > 0 else np.min(response)
+    return max(0.0, 100 * (peak - final) / step)
+
+
+def excursion(time, value, before, start, stop):
+    """Largest distance from the mean over the window `before`, within [start, stop]."""
+    reference = np.mean(window(time, value, *before)[1])
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no samples in the excursion window")
+    return float(np.max(np.abs(value[mask] - reference)))
+
+
+def settle_time(time, value, target, band):
+    """Start of the last stretch that stays within target +- band to the run's end.
+
+    Returns None where the run ends outside the band.
+    """
+    outside = np.abs(value - target) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(time[0])
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last + 1])
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="figure", required=True)
+
+    thd = sub.add_parser("thd")
+    thd.add_argument("file")
+    thd.add_argument("--signal", required=True)
+    thd.add_argument("--f0", type=float, required=True)
+    thd.add_argument("--start", type=float, required=True)
+    thd.add_argument("--stop", type=float, required=True)
+
+    rejection = sub.add_parser("rejection")
+    rejection.add_argument("file")
+    rejection.add_argument("--signal", required=True)
+    rejection.add_argument("--passed", type=float, required=True)
+    rejection.add_argument("--rejected", type=float, required=True)
+    rejection.add_argument("--start", type=float, required=True)
+    rejection.add_argument("--stop", type=float, required=True)
+
+    step = sub.add_parser("step")
+    step.add_argument("file")
+    step.add_argument("--signal", required=True)
+    step.add_argument("--reference", required=True)
+    step.add_argument("--edge", type=float, required=True)
+    step.add_argument("--settled", type=float, nargs=2, required=True)
+    step.add_argument("--large-edge", type=float, required=True)
+    step.add_argument("--large-stop", type=float, required=True)
+
+    startup = sub.add_parser("startup")
+    startup.add_argument("file")
+    startup.add_argument("--targets", required=True,
+                         help="file of 'name value band' lines, the operating point at full supply")
+    startup.add_argument("--supply", required=True)
+    startup.add_argument("--vdd", type=float, required=True)
+    startup.add_argument("--i0", type=float, required=True)
+    startup.add_argument("--power-window", type=float, nargs=2, required=True)
+
+    args = parser.parse_args(argv)
+    try:
+        data = read_wrdata(args.file)
+        time = next(iter(data.values()))
+        if args.figure == "thd":
+            value = thd_pct(time, column(data, args.signal), args.f0, args.start, args.stop)
+            print(f"thd_pct = {value:.6g}")
+        elif args.figure == "rejection":
+            value = rejection_db(time, column(data, args.signal), args.passed, args.rejected,
+                                 args.start, args.stop)
+            print(f"rejection_db = {value:.6g}")
+        elif args.figure == "step":
+            signal = column(data, args.signal)
+            before = (args.edge * 0.5, args.edge)
+            end = tuple(args.settled)
+            print(f"overshoot_pct = {overshoot_pct(time, signal, before, args.edge, end):.6g}")
+            reference = column(data, args.reference)
+            swing = excursion(time, reference, (args.large_edge * 0.9, args.large_edge),
+                              args.large_edge, args.large_stop)
+            print(f"vref_excursion_mv = {1e3 * swing:.6g}")
+        elif args.figure == "startup":
+            print_startup(data, time, args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def read_targets(path):
+    if not os.path.isabs(path) and not os.path.exists(path) and "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    targets = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                if not line.strip():
+                    continue
+                fields = line.split()
+                if len(fields) != 3:
+                    raise MeasureError(f"{path} line {number} is not 'name value band'")
+                try:
+                    targets.append((fields[0], float(fields[1]), float(fields[2])))
+                except ValueError:
+                    raise MeasureError(f"{path} line {number} has a value that is not a number")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if not targets:
+        raise MeasureError(f"{path} names no target")
+    return targets
+
+
+def print_startup(data, time, args):
+    # every probe must come back to its value at the full-supply operating point
+    latest = 0.0
+    for name, target, band in read_targets(args.targets):
+        settled = settle_time(time, column(data, name), target, band)
+        if settled is None:
+            latest = math.inf
+            print(f"startup: {name} ends at {column(data, name)[-1]:.6g}, "
+                  f"not within {band:.3g} of {target:.6g}", file=sys.stderr)
+        else:
+            latest = max(latest, settled)
+
+    # a probe still out of its band at the end counts as never settled
+    print(f"settle_ms = {1e3 * latest if math.isfinite(latest) else 1000.0:.6g}")
+
+    _, supply = window(time, column(data, args.supply), *args.power_window)
+    power = args.vdd * (abs(float(np.mean(supply))) + args.i0)
+    print(f"power_nw = {1e9 * power:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
