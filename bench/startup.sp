@@ -41,14 +41,35 @@ echo "nb $&nb $&band_gate" > targets.txt
 echo "pb $&pb $&band_gate" >> targets.txt
 echo "vref $&vref 0.005" >> targets.txt
 echo "out $&out 0.025" >> targets.txt
+let u1 = v(xdut.xint1.phu)
+let l1 = v(xdut.xint1.phl)
+echo "u1 $&u1 $&band_gate" >> targets.txt
+echo "l1 $&l1 $&band_gate" >> targets.txt
+let u2 = v(xdut.xint2.phu)
+let l2 = v(xdut.xint2.phl)
+echo "u2 $&u2 $&band_gate" >> targets.txt
+echo "l2 $&l2 $&band_gate" >> targets.txt
+let u3 = v(xdut.xint3.phu)
+let l3 = v(xdut.xint3.phl)
+echo "u3 $&u3 $&band_gate" >> targets.txt
+echo "l3 $&l3 $&band_gate" >> targets.txt
 
 * power-up from zero
-tran 10u 30m 0 20u uic
+tran 1u 30m 0 20u uic
 let nb = v(ibias)
 let pb = v(xdut.pb)
 let vref = v(xdut.vref)
 let out = v(read)
 let supply = i(vdd)
-wrdata startup.txt nb pb vref out supply
+let u1 = v(xdut.xint1.phu)
+let l1 = v(xdut.xint1.phl)
+let c1 = v(xdut.xint1.vcap) - vref
+let u2 = v(xdut.xint2.phu)
+let l2 = v(xdut.xint2.phl)
+let c2 = v(xdut.xint2.vcap) - vref
+let u3 = v(xdut.xint3.phu)
+let l3 = v(xdut.xint3.phl)
+let c3 = v(xdut.xint3.vcap) - vref
+wrdata startup.txt nb pb vref out supply u1 l1 u2 l2 u3 l3 c1 c2 c3
 .endc
 .end

@@ -54,10 +54,18 @@ XIO3_12 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8
 XIO3_13 io3_low NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ unit, 13 units set Io3
 XIOC3 IO3 NBC io3_low VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=13  $ cascode, one per unit, not matched
 
+* start-up kick
+* NB charges its gate line at I0 alone, which took about 7 ms and let every tail run free while
+* the capacitors charged. XK2 pushes NB up until the PB line is live, then XK1 lifts its gate to VDD
+* and both carry no current.
+XK1 kick PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ PMOS unit, idle once kick reaches VDD
+XK2 NB kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak injector, a fraction of a uA
+XKC kick VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds kick low through the supply ramp
+
 * Io cascode bias
 * The unit sinks sit about 0.15 V above VSS, so Io does not follow VDD through the integrators' IO nodes.
 XCB1 NBC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ PMOS unit, I0
-XCB2 NBC NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ dense, one cascode VGS plus about 0.15 V
+XCB2 NBC NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ dense, one cascode VGS plus about 0.15 V; 0.42/20 stalls the first time step at ss
 
 * VREF reference chain
 XP1 ref_top ref_top VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ VSG part of Vx
@@ -91,6 +99,7 @@ C_sink_fold sink_fold VSS 5f
 C_sink_diode sink_diode VSS 5f
 C_source_node source_node VSS 5f
 C_NBC NBC VSS 5f
+C_kick kick VSS 5f
 C_io1_low io1_low VSS 5f
 C_io2_low io2_low VSS 5f
 C_io3_low io3_low VSS 5f

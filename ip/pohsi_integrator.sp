@@ -32,41 +32,47 @@ xml3 OL3 phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd
 xmlc db phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Icosh half, as xml0
 
 * divider reference pair B, B2 forced at Icosh
-xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ Io diode, W/L as q1, sized for the pole budget, mismatch to a1u and a1l scales Icap
+xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ Io diode, W/L as q1, sized for the pole budget, mismatch to a1u and a1l scales Icap
 xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xb1
 xtb sb gb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
 
 * divider U, A2U forced at XU
-xa1u vcap IO sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sources Icap_U into the capacitor, W/L as q1
+xa1u vcap IO sau sau sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ sources Icap_U into the capacitor, W/L as q1
 xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa1u
 xtau sau gau VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
 
 * divider L, A2L forced at XL
-xa1l icl IO sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ Icap_L into its mirror, W/L as q1
+xa1l icl IO sal sal sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ Icap_L into its mirror, W/L as q1
 xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa1l
 xtal sal gal VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
 
-* Icap_L mirror
-xmc0 icl icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 um2, its ratio is the L-phase gain
-xmc1 vcap icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmc0
+* Icap_L mirror, low-voltage cascode
+* Both mirror drains sit at the cascodes' sources, about 0.12 V. A plain copy on Vcap ran 5.5% hot
+* against its diode, which unbalanced the dividers and gave 2.9% THD at m = 10.
+xmc0 icb0 icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 um2, its ratio is the L-phase gain
+xmcc0 icl vcas icb0 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode, no matching needed
+xmc1 icb1 icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmc0
+xmcc1 vcap vcas icb1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmcc0
+xpcas vcas PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA cascode bias
+xncas vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ dense diode, one cascode VGS plus about 0.12 V
 
-* integrating capacitor, 10 units of 29.2 um square
-xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 $ unit count sets the corner, bottom plate on VREF
-xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
+* integrating capacitor, 10 units of 28.8 um square
+xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ unit count sets the corner, bottom plate on VREF
+xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 
 * estimated wire loads
 cw1 vcap VSS 10f
@@ -86,4 +92,7 @@ cw14 gau VSS 5f
 cw15 sal VSS 5f
 cw16 gal VSS 5f
 cw17 icl VSS 5f
+cw18 icb0 VSS 5f
+cw19 icb1 VSS 5f
+cw20 vcas VSS 5f
 .ends pohsi_integrator
