@@ -68,7 +68,7 @@ XCB1 NBC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8
 XCB2 NBC NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ dense, one cascode VGS plus about 0.15 V; 0.42/20 stalls the first time step at ss
 
 * VREF reference chain
-XP1 ref_top ref_top VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ VSG part of Vx
+XP1 ref_top ref_top VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ VSG part of Vx, wide to centre VREF in its window at slow and fast
 XN1 ref_top ref_top ref VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4  $ VGS part of Vx
 XR1 ref NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ I0 through the chain, not matched
 

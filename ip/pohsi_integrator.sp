@@ -32,21 +32,21 @@ xml3 OL3 phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd
 xmlc db phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Icosh half, as xml0
 
 * divider reference pair B, B2 forced at Icosh
-xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ Io diode, W/L as q1, sized for the pole budget, mismatch to a1u and a1l scales Icap
+xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Io diode, W/L as q1, sized for the pole budget, mismatch to a1u and a1l scales Icap
 xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xb1
 xtb sb gb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
 
 * divider U, A2U forced at XU
-xa1u vcap IO sau sau sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ sources Icap_U into the capacitor, W/L as q1
+xa1u vcap IO sau sau sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sources Icap_U into the capacitor, W/L as q1
 xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa1u
 xtau sau gau VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA shifter bias
 
 * divider L, A2L forced at XL
-xa1l icl IO sal sal sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ Icap_L into its mirror, W/L as q1
+xa1l icl IO sal sal sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Icap_L into its mirror, W/L as q1
 xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa1l
 xtal sal gal VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
@@ -56,23 +56,23 @@ xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4
 * Both mirror drains sit at the cascodes' sources, about 0.12 V. A plain copy on Vcap ran 5.5% hot
 * against its diode, which unbalanced the dividers and gave 2.9% THD at m = 10.
 xmc0 icb0 icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 um2, its ratio is the L-phase gain
-xmcc0 icl vcas icb0 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode, no matching needed
+xmcc0 icl vcas icb0 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ cascode, wide for a low VGS, no matching needed
 xmc1 icb1 icl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmc0
-xmcc1 vcap vcas icb1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xmcc0
-xpcas vcas PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.25 nA cascode bias
-xncas vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ dense diode, one cascode VGS plus about 0.12 V
+xmcc1 vcap vcas icb1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as xmcc0
+xpcas vcas PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ I0 cascode bias
+xncas vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ dense diode, one cascode VGS plus about 0.14 V
 
-* integrating capacitor, 10 units of 28.8 um square
-xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ unit count sets the corner, bottom plate on VREF
-xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
-xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+* integrating capacitor, 10 units of 29 um square
+xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ unit count sets the corner, bottom plate on VREF
+xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * estimated wire loads
 cw1 vcap VSS 10f
