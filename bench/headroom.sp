@@ -1,9 +1,9 @@
 pohsi headroom windows
 * parameters: the devices used in the loops, tails, shifters and copies
 .param i0=0.5n
-.param loop_w=8 loop_l=4
-.param tail_w=20 tail_l=1
-.param shift_w=20 shift_l=1
+.param loop_w=10 loop_l=1
+.param tail_w=20 tail_l=0.5
+.param shift_w=40 shift_l=1
 .param copy_w=4 copy_l=10
 .param shift_i=0.25n
 
@@ -16,9 +16,10 @@ cibias nb 0 1p
 * the real bias block gives VREF
 xbias vdd 0 nb vref pb io1 io2 io3 pohsi_bias
 cvref vref 0 1p
-vio1 io1 vref 0.1
-vio2 io2 vref 0.1
-vio3 io3 vref 0.1
+* the integrators' IO nodes sit at VREF plus 0 to 0.2 V, lowest at rest
+vio1 io1 vref 0
+vio2 io2 vref 0
+vio3 io3 vref 0
 
 * loop device at rest (0.5 nA), at a divider rest (1 nA) and at the m = 30 peaks (15 and 16 nA)
 xloop_rest d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w={loop_w} l={loop_l} as={loop_w*0.29} ad={loop_w*0.29} ps={2*(loop_w+0.29)} pd={2*(loop_w+0.29)}
@@ -69,15 +70,18 @@ let sink = v(vdd) - tail_peak - shift - 0.12
 * forced device, its source lowest with the capacitor swung down
 let forced = vref - swing + loop_rest - v(vdd) + tail_rest + shift - 0.12
 
-* capacitor node above VSS, and the NMOS copy sinking from it
-let vcap = vref - swing - 0.12
+* capacitor node above the cascoded Icap_L sink, two saturation margins
+let vcap = vref - swing - 0.24
+
+* Io sinks in the bias block, cascoded under the IO nodes
+let io = vref - v(xbias.io2_low) - 0.12
 
 * output cascodes around OUT at vload
 let cascode_high = v(vdd) - v(level) - 0.24
 let cascode_low = v(level) - 0.24
 
 let margin = tail_ecell
-foreach window tail_divider sink forced vcap cascode_high cascode_low
+foreach window tail_divider sink forced vcap io cascode_high cascode_low
   if $window < margin
     let margin = $window
   end
@@ -94,6 +98,7 @@ echo "margin_tail_divider = $&tail_divider"
 echo "margin_sink = $&sink"
 echo "margin_forced = $&forced"
 echo "margin_vcap = $&vcap"
+echo "margin_io = $&io"
 echo "margin_cascode = $&cascode_high"
 echo "margin_v = $&margin"
 .endc

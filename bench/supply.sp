@@ -32,6 +32,8 @@ ac dec 50 1 10k
 meas ac gain_low find vdb(read) at=10
 let edge = gain_low - 3
 meas ac f3db_low when vdb(read)=edge fall=1
+* a vector lives in its analysis' plot, so keep the figure as a variable
+set low = $&f3db_low
 
 * high supply
 alter vdd dc=1.98
@@ -41,8 +43,8 @@ meas ac gain_high find vdb(read) at=10
 let edge = gain_high - 3
 meas ac f3db_high when vdb(read)=edge fall=1
 
-let shift = 100 * (f3db_high - f3db_low) / f3db_low
-echo "f3db_low_hz = $&f3db_low"
+let shift = 100 * (f3db_high - $low) / $low
+echo "f3db_low_hz = $low"
 echo "f3db_high_hz = $&f3db_high"
 echo "f3db_supply_shift_pct = $&shift"
 .endc

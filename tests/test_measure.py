@@ -57,6 +57,17 @@ def test_thd_window_outside_run_fails():
         measure.thd_pct(time, np.sin(2 * math.pi * 10 * time), 10, 0.15, 0.25)
 
 
+def test_residue_sees_ringing_above_the_ninth():
+    time = uneven_time(0.25, 200000)
+    base = 5e-9 * np.sin(2 * math.pi * 10 * time) + 1e-10 * np.sin(2 * math.pi * 30 * time)
+    clean = measure.residue_pct(time, base, 10, 0.15, 0.25)
+    burst = base + 5e-11 * np.sin(2 * math.pi * 4000 * time)
+    assert clean < 0.01
+    # 50 pA at 4 kHz against a 5 nA tone is 1% in rms
+    assert measure.residue_pct(time, burst, 10, 0.15, 0.25) == pytest.approx(1.0, rel=0.03)
+    assert measure.thd_pct(time, burst, 10, 0.15, 0.25) == pytest.approx(2.0, rel=0.01)
+
+
 # rejection
 
 def test_rejection_known_answer_and_order():

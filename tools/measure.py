@@ -82,6 +82,30 @@ def thd_pct(time, value, fundamental, start, stop, harmonics=range(2, 10)):
     return 100 * math.sqrt(power) / base
 
 
+def residue_pct(time, value, fundamental, start, stop, harmonics=9):
+    """What is left after the mean and harmonics 1 to `harmonics`, as rms over the fundamental's rms.
+
+    Ringing at kilohertz on the peaks of a 10 Hz tone lies above the harmonics that THD counts, so it
+    shows up here instead.
+    """
+    periods = (stop - start) * fundamental
+    if periods < 0.999 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"{fundamental} Hz does not fit a whole number of periods in {stop - start} s")
+    grid, samples = window(time, value, start, stop)
+    fit = np.full_like(samples, np.mean(samples))
+    base = 0.0
+    for k in range(1, harmonics + 1):
+        phase = 2 * math.pi * k * fundamental * (grid - start)
+        real = 2 * np.mean(samples * np.cos(phase))
+        imag = 2 * np.mean(samples * np.sin(phase))
+        fit += real * np.cos(phase) + imag * np.sin(phase)
+        if k == 1:
+            base = math.hypot(real, imag)
+    if base <= 0:
+        raise MeasureError("the fundamental is absent")
+    return 100 * float(np.sqrt(np.mean((samples - fit) ** 2))) / (base / math.sqrt(2))
+
+
 def rejection_db(time, value, passed, rejected, start, stop):
     high = tone(time, value, rejected, start, stop)
     low = tone(time, value, passed, start, stop)
@@ -173,8 +197,9 @@ def main(argv=None):
         data = read_wrdata(args.file)
         time = next(iter(data.values()))
         if args.figure == "thd":
-            value = thd_pct(time, column(data, args.signal), args.f0, args.start, args.stop)
-            print(f"thd_pct = {value:.6g}")
+            signal = column(data, args.signal)
+            print(f"thd_pct = {thd_pct(time, signal, args.f0, args.start, args.stop):.6g}")
+            print(f"residue_pct = {residue_pct(time, signal, args.f0, args.start, args.stop):.6g}")
         elif args.figure == "rejection":
             value = rejection_db(time, column(data, args.signal), args.passed, args.rejected,
                                  args.start, args.stop)

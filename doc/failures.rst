@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry is a failure met while building pohsi, with its cause and the fix that is now in the
+design. Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the schematic
+netlists at the time, unless the entry says otherwise.
+
+Bias and reference
+------------------
+
+VREF driver too weak when sourcing
+   The first push-pull driver moved VREF by 26 mV at a -2 nA load and 72 mV on the 10 nA pulse.
+   Cause: its PB copies of 3.6/4 and 4.4/4 and a 0.42-wide mirror did not scale with width at these
+   currents (a mirror meant as 10 times gave 0.54 times). Fix: every ratio is built from identical
+   devices.
+
+VREF loop rang
+   Up to 99% overshoot at fast under a -2 nA load. Cause: the sink mirror's node sat too close to the
+   loop's crossover. Fix: 0.42/0.5 mirror devices, a sensor ratio of 6/4 to keep that node's current
+   up, and 31 pF of MIM capacitance on VREF as the dominant pole.
+
+Io followed VDD
+   Io ran 3 to 8% high and moved with VDD. Cause: the integrators' IO nodes sit about 0.5 V above the
+   NB diode, and the L = 10 unit sinks gain current with drain voltage. Fix: a low-voltage cascode on
+   the unit sinks. Io2 is now within -2.4 to +1.5% of I0 at every corner.
+
+No model for nfet 0.42/40
+   ngspice stopped with "could not find a valid modelname". Cause: the size lies outside the kit's
+   bins. Fix: 0.42/20, later 0.5/20 (next entry).
+
+Start-up stalled at the first time step at slow
+   The start-up transient from zero supply stopped with "Timestep too small; initial timepoint" at
+   the slow corner only, for the bias block on its own too. Cause: the nfet 0.42/20 diode of the Io
+   cascode bias. Fix: 0.5/20, checked at every corner.
+
+Start-up took 25.6 ms
+   The output reached 2.3 uA at 10 ms and settled only at 25.6 ms, against 20 ms. Cause: I0 alone
+   charged the NB gate line (several pF) in about 7 ms. Meanwhile the PB line was dead, every
+   level-shifted tail ran free, and the dividers charged all three capacitors to about +0.5 V from
+   VREF, from where they discharge at the slew rate Io/C. Fix: a start-up kick in the bias block. A
+   weak PMOS pushes NB up until the PB line is live, then its gate is lifted to VDD and it carries no
+   current. Settling is now 3.9 to 4.4 ms at every corner.
+
+Filter response
+---------------
+
+Corner at 201 Hz
+   The first whole-filter run gave 201 Hz at tt with the capacitor taken from n = 1.6. Cause: the
+   slope factor of the loop devices is nearer 1.4, and the divider and line delays add to the
+   corner. Fix: C is set from the simulated f3db, now 10 units of 29 um square.
+
+THD of 2.9% at m = 10
+   Mostly second harmonic, with a matching shift of the output's mean and a rest offset of -112 pA.
+   Cause: the Icap_L copy sank from Vcap, near VREF, while its diode sat at 0.3 V, so it ran 5.5% hot.
+   The U and L dividers then settle at unequal X currents, and the error grows with the common mode
+   of the phases, which is an even function of the signal. A test copy trimmed by 5.5% brought THD to
+   1.2%. Fix: a low-voltage cascode puts both mirror drains at the same voltage (0.98% at tt).
+
+THD of 2.2% at fast
+   Cause: the divider output devices (10/1) see very different source-drain voltages in U (drain on
+   Vcap) and L (drain on the Icap_L mirror, about 0.3 V). At fast VREF is high and the L = 1 devices'
+   drain-induced barrier lowering unbalances the pair. With 40/4 devices THD fell to 0.8%, but their
+   gate capacitance on the pair's source node raised the tail-loop overshoot from 11 to 45%. Fix: 20/2
+   for the output devices and for the Io diode they pair with (1.25% at fast, loops at 16%).
+
+Icap_L cascode starved
+   The low-voltage cascode left its mirror devices at 0.10 V and the cascode itself at 0.09 V at the
+   m = 30 peak at slow, under the 0.12 V margin. Cause: the cascode gate sat too low, and VREF at slow
+   (0.36 V) left too little room under the swinging capacitor node. Fix: a wider cascode (16/1), a
+   denser bias diode at I0, and a PMOS of 40/4 in the VREF chain that lowers Vx by about 60 mV.
+
+Local loops
+-----------
+
+Pair-A tail loops overshot 17 to 18%
+   Cause: with 40/0.5 tails the tail's drain junction and gate capacitance came close to the forced
+   drain's, which should be the dominant pole. Fix: 20/0.5 tails.
+
+Splitter loops oscillated
+   Limit cycles at 2 to 18 kHz in the first step runs. Cause: at each peak the tail must supply the
+   signal current, so both tail loops sit inside IN's loop, and the large P1 pair makes the lower
+   source node slow. Fix: MIM compensation (a dominant pole on the lower forced drain, bypasses
+   across both shifters, and a feedforward capacitor from IN to the lower tail gate).
+
+Splitter copy errors
+   u_U - u_L erred by 5 to 8% of the signal at 15 nA. Cause: nfet_01v8 copies gain 6 to 9% between
+   0.4 and 1.1 V of drain voltage, even at L = 20. Fix: cascoded phase mirrors, with the OL cascode's
+   gate from a quarter-size replica of P1 so that P1c keeps its headroom at slow.
+
+Splitter rest phases at 0.64 nA
+   Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4
+   and P3 at 10/1, which centre the phases at 0.5 nA.
+
+Shifter bias 74% high
+   A PB copy of W = 2, L = 4 gave 0.435 nA instead of 0.25 nA in the splitter. Cause: narrow-width
+   effects. Fix: W = 4, L = 8.
+
+Benches
+-------
+
+Overshoot read from noise
+   Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
+   the simulator's tolerance or the slow drift, so the overshoot readings were noise (22% false).
+   Fix: steps sized to move every observed node by at least 0.5 mV, and the tails bench fails a run
+   whose step is smaller.
+
+Figures printed twice
+   A ``meas`` result and an ``echo`` under the same name both printed. Fix: measurement vectors have
+   their own names.
