@@ -1,14 +1,17 @@
 # pohsi: common jobs
 SIGNOFF ?= signoff
 CONFIG := signoff/pohsi.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_BENCHES := bias_op bias_vref splitter_dc splitter_step splitter_ac integrator_ac \
+	integrator_tails integrator_headroom output_dc
 PYTHON ?= python3
 
 .PHONY: sim check test signoff headroom blocks pending
 
 # main job: ac and thd at the typical corner
 sim:
-	$(SIGNOFF) sim $(CONFIG) ac --corner tt
-	$(SIGNOFF) sim $(CONFIG) thd --corner tt
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0
 
 # what CI runs
 check: test signoff pending
@@ -16,12 +19,18 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, whole; stops at the first that fails
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 headroom:
-	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner; done
+	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner --samples 0; done
+
+# every block bench at every corner, while designing
+blocks:
+	for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done

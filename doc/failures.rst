@@ -63,6 +63,13 @@ THD of 2.2% at fast
    gate capacitance on the pair's source node raised the tail-loop overshoot from 11 to 45%. Fix: 20/2
    for the output devices and for the Io diode they pair with (1.25% at fast, loops at 16%).
 
+Gain of +0.36 dB
+   Every corner read 0.23 to 0.37 dB high. Cause: integrator 3's output copies sank from the output
+   stage's mirror inputs, one PMOS VSG under VDD (about 1.05 V at tt), while the copies that close
+   the filter's loops sink from X nodes two PMOS VSG under VDD (about 0.5 V), and the nfet copies gain
+   about 1% per 0.1 V of drain voltage. Fix: a wide PMOS diode in series with each output-stage input
+   puts those drains two VSG under VDD as well. The gain now reads -0.11 to +0.03 dB.
+
 Icap_L cascode starved
    The low-voltage cascode left its mirror devices at 0.10 V and the cascode itself at 0.09 V at the
    m = 30 peak at slow, under the 0.12 V margin. Cause: the cascode gate sat too low, and VREF at slow

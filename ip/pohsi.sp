@@ -19,4 +19,22 @@ xint3 VDD VSS vref pb IBIAS io3 n3u n3l n2l n3l yu n2u n3u yl pohsi_integrator
 
 * output mirrors
 xout VDD VSS pb IBIAS yu yl OUT pohsi_output
+
+* estimated wire loads between blocks
+cw_vref vref VSS 20f
+cw_pb pb VSS 20f
+cw_nb IBIAS VSS 20f
+cw_io1 io1 VSS 10f
+cw_io2 io2 VSS 10f
+cw_io3 io3 VSS 10f
+cw_n1u n1u VSS 10f
+cw_n1l n1l VSS 10f
+cw_n2u n2u VSS 10f
+cw_n2l n2l VSS 10f
+cw_n3u n3u VSS 10f
+cw_n3l n3l VSS 10f
+cw_yu yu VSS 10f
+cw_yl yl VSS 10f
+cw_in IN VSS 10f
+cw_out OUT VSS 10f
 .ends pohsi

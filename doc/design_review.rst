@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second set of cases was raised later by
+reading the plan. Every finding is listed below with the run that covers it and today's result.
+Results are on the schematic netlists (every block as transistors, with junction areas and
+estimated wire loads) from ``signoff run signoff/pohsi.toml`` at tt, slow and fast, unless a row
+says otherwise.
+
+Decisions taken from the headroom bench
+---------------------------------------
+
+``bench/headroom.sp`` simulates the loop, tail, shifter and copy devices as they are used, at rest and
+at their m = 30 peak currents, with VREF from the real bias block. It gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VSG of a 10/1 loop device at 0.5 nA (V)
+     - 0.639
+     - 0.712
+     - 0.529
+   * - Vcap swing from 0.5 to 15 nA in that device (V)
+     - 0.136
+     - 0.133
+     - 0.145
+   * - VSG of a 20/0.5 tail at 31 nA (V)
+     - 0.708
+     - 0.786
+     - 0.596
+   * - VSG of a 40/1 shifter at 0.25 nA (V)
+     - 0.571
+     - 0.649
+     - 0.453
+   * - Vx = VDD - VREF (V)
+     - 1.123
+     - 1.203
+     - 0.991
+   * - Smallest window margin (V)
+     - 0.226
+     - 0.044
+     - 0.180
+
+Two stacked PMOS VSG and a sink need about 1.64 V at slow, so every loop is alternating: each loop
+device stands one VSG below VDD or below a tail, and every tail is set by a level shifter. VREF
+tracks VDD as VDD - Vx, with Vx made of one PMOS VSG and one NMOS VGS. At slow the window for Vx is
+about 1.06 to 1.23 V (the swinging E-cell's tail below, the cascoded Icap_L sink under the capacitor
+node above), and at fast about 0.90 to 1.35 V.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result today
+   * - Stacked PMOS loops do not fit at 1.62 V, slow, 0 C (two VSG of 0.76 V and a sink need 1.64 V)
+     - serious
+     - Alternating loops with level-shifted tails everywhere; VREF = VDD - Vx
+     - rows headroom_margin and integrator_margin at every corner; thd and ac at slow
+     - headroom margin 0.044 V at slow (worst); integrator margin 0.021 V at slow; THD 0.62% at slow
+   * - A PMOS diode on IBIAS let the source's shunt raise I0 by 17 to 27%
+     - serious
+     - I0 flows into an NMOS diode (NB), 0.17 to 0.31 V above VSS; benches drive IBIAS and IN
+       through 1 TOhm in parallel with 1 pF
+     - rows bias_iref (every corner, within 1%) and supply_shift (tt, f3db within 1% from 1.62 to
+       1.98 V)
+     - -0.42% worst (fast); 0.35%
+   * - VREF cannot sink the capacitors' currents (up to 10 nA after a 30 I0 step)
+     - serious
+     - VREF is driven by a push-pull feedback driver with 31 pF of MIM capacitance as its dominant
+       pole
+     - rows vref_step (30 I0 step, 50 mV), bias_vref_dc (2 nA, 20 mV), bias_vref_pulse (10 nA,
+       50 mV), vref_loop (overshoot, 25%)
+     - 11.6 mV, 3.2 mV, 38 mV, 3.9% (each worst at fast)
+   * - Mismatch yield sat on the 36-of-40 line
+     - serious
+     - NMOS copies of 40 um2 and PMOS gain-path copies of 120 um2, each its own instance. The PMOS
+       loop devices are smaller than the plan's 120 um2 (10/1 and 20/2), because their mismatch
+       moves the offset and the corner but not the gain, and their gate capacitance sits on the
+       state lines
+     - row mismatch (40 samples at slow); a recorded 200-sample run outside CI
+     - 39 of 40 at slow. The gain spread is 0.26 dB, the corner spread 9.8 Hz around 134 Hz, so the
+       corner sets the yield. The 200-sample run is not made yet
+   * - Parasitic poles add up along a state line and raise the corner and the overshoot
+     - serious
+     - Small loop devices and tails; C is set from the simulated f3db (148.0 Hz at tt)
+     - row stability at every corner (3%); the model's agreement once the model exists
+     - 1.51% worst (slow)
+   * - The crossed corners had no margin
+     - moderate
+     - The typical corner aims at 148 Hz; the source's leak is gone
+     - ac at the crossings, run outside CI and recorded
+     - not run yet (on the pending list)
+   * - Some long PMOS geometries stop ngspice at one corner
+     - moderate
+     - Every size is run at all three corners. The same trap was met for an nfet of 0.42/20, which
+       stalled the start-up transient at slow only; it is now 0.5/20
+     - headroom bench and every block bench at tt, slow and fast; startup at every corner
+     - every bench runs at every corner
+   * - A level-shifted tail loop can ring at the signal peaks while every row passes, because its
+       crossover rises with the loop current and the stability row steps only I0 from rest
+     - serious
+     - Each local loop is stepped at rest and at the m = 10 and m = 30 peaks of both signs, at every
+       corner. The thd bench also prints what is left of the output after the mean and harmonics
+       1 to 9, which shows kilohertz ringing on the peaks
+     - rows integrator_loops, splitter_loops and vref_loop (25% each, every corner); row ringing
+       (1% at m = 30, every corner)
+     - integrator 16.2%, VREF 3.9%, ringing 0.14% (worst corners); splitter in the pending list
+       while its loops are reworked
+   * - A filter that powers up into a wrong stable state passes the start-up row, because each
+       current is compared with its own final value
+     - serious
+     - settle_ms compares NB, PB, VREF, the output and both phase currents of every integrator with
+       their values at the full-supply operating point; a probe still off its value at 30 ms gives
+       1000 ms, which fails the row
+     - row startup at every corner; tests of the measurement with a stuck probe
+     - 3.9 to 4.4 ms

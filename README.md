@@ -1,0 +1,93 @@
+# pohsi
+
+pohsi is a third-order Bessel low-pass filter IP for SKY130 with a 150 Hz corner, drawing under
+0.1 uW. It is the anti-alias stage ahead of the ADC in a single-lead ECG channel. The filter is
+current-mode and class-AB: its input swings far above its bias current I0 = 0.5 nA, so it rides
+through motion artefacts without raising the quiescent power.
+
+The technique is the externally linear, internally non-linear (ELIN) Sinh integrator of
+"CMOS Hyperbolic Sine ELIN Filters for Low/Audio Frequency Biomedical Applications" (E. Kardoulaki,
+Imperial College London, 2011), section 3.2.1. Each integrator is built from weak-inversion PMOS
+translinear loops (two dividers and a sinh/cosh transconductor), every PMOS with its source on its
+own n-well, and every loop alternating with level-shifted tails so that it fits 1.62 V at the slow
+corner. Three integrators form the Bessel section by the systematic synthesis of section 4.3.
+
+```
+                  IBIAS (I0 = 0.5 nA)
+                     |
+               +-----v-----+  VREF = VDD - Vx, PB, NB, Io1 : Io2 : Io3 = 8 : 6 : 13
+               |   bias    |-------------------------------------------------+
+               +-----------+                                                 |
+                                 +------+         +------+         +------+
+  IN --> [ GM splitter ] --u--> | int1 | --x1--> | int2 | --x2--> | int3 | --x3--> [ output ] --> OUT
+                                 | a    |         | k    | <--x3-- | d    |          cascoded
+                                 +--^---+         +------+         +--^---+          mirrors
+                                    | x1 (loss)                       | x3 (loss)
+```
+
+With the corner normalised to one, x1' = a (u - x1), x2' = k (x1 - x3) and x3' = d (x2 - x3), with
+a = 1.3227, k = 1.0004 and d = 2.0948. Each state is a current x = I_DC sinh((Vcap - VREF)/(n VT)),
+and each integrator's coefficient is its Io over n VT C. The three capacitors are equal (10 MIM units
+of 29 um square, 16.8 pF at typical) and the coefficients come from Io1 : Io2 : Io3 = 8 : 6 : 13.
+
+## Results
+
+Every figure below is from `signoff run signoff/pohsi.toml` on the schematic netlists of all four
+blocks as transistors (junction areas and estimated wire loads included, no layout yet). The
+corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Passband gain at 10 Hz (dB) | 0 +- 1 | 0.011 | -0.112 | 0.029 |
+| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 148.0 | 135.3 | 157.8 |
+| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 60.0 | 63.1 | 58.8 |
+| THD, 10 Hz at m = 10 (%) | under 2 | 0.66 | 0.62 | 1.26 |
+| THD, 10 Hz at m = 30 (%, stretch) | under 2 at tt | 0.68 | | |
+| Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.93 | | |
+| Quiescent power, I0 included (nW) | under 100 at tt | 79.2 | | |
+| Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 39 | |
+| Step overshoot, I0 step (%) | under 3 | 1.48 | 1.51 | 1.49 |
+| Settling after a 100 us supply ramp (ms) | under 20 | 3.9 | 4.4 | 4.2 |
+| Model f3db against the transistors (%) | within 5 | not built yet | | |
+| Dynamic range (dB, stretch, model) | 80 | not built yet | | |
+
+The project's own rows (headroom, reference current, supply sensitivity, VREF, the local loops'
+overshoot and ringing on the peaks) are in `signoff/pohsi.toml` and `signoff/blocks/`, and their
+figures are in `doc/design_review.rst`.
+
+## Getting started
+
+Two commands do all the work on a fresh machine:
+
+```
+make sim      # main job: the ac and thd benches at the typical corner, figures printed
+make check    # what CI runs: the measurement tests, then `signoff run` on every configuration
+```
+
+`make check` needs these tools:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, installed on the machine; see `signoff help` |
+| ngspice 45 | every simulation, called by signoff |
+| SKY130 PDK at `$PDK_ROOT` (sky130A) | device models |
+| Python 3 with numpy, scipy, pytest, matplotlib | measurements of the transient benches and their tests (`requirements.txt`) |
+
+`.ci/run` installs the Python packages and `make`, then runs `make check`. signoff's last line is
+its verdict, and only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the
+items in `signoff/pending` are not done yet; `make check` prints that list at the end.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ip/` | one subcircuit a block (`pohsi_bias`, `pohsi_splitter`, `pohsi_integrator`, `pohsi_output`) and the top level `pohsi.sp` |
+| `bench/` | whole-filter testbenches (ac, noise, thd, function, startup, step, supply, headroom) |
+| `bench/blocks/` | block testbenches, each loading its block with the next stage |
+| `signoff/` | the sign-off configuration, the locked limits (`pohsi.limits.toml`, never edited) and the pending list |
+| `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
+| `tests/` | tests of the measurements, with inputs in `tests/cases/` |
+| `doc/` | design review table and design failures |
+
+The benches drive IN and IBIAS through 1 TOhm in parallel with 1 pF, the output of a cascoded
+nanoamp source, and load OUT with 0.9 V behind 100 kOhm and 1 pF.
