@@ -80,6 +80,22 @@ let io = vref - v(xbias.io2_low) - 0.12
 let cascode_high = v(vdd) - v(level) - 0.24
 let cascode_low = v(level) - 0.24
 
+* the VREF window these give
+let vref_high = v(vdd) - swing - loop_rest - 0.12
+let other = v(vdd) - loop_divider - 0.12
+if other < vref_high
+  let vref_high = other
+end
+let vref_low = swing + 0.24
+let other = swing - loop_rest + v(vdd) - tail_rest - shift + 0.12
+if other > vref_low
+  let vref_low = other
+end
+let other = v(xbias.io2_low) + 0.12
+if other > vref_low
+  let vref_low = other
+end
+
 let margin = tail_ecell
 foreach window tail_divider sink forced vcap io cascode_high cascode_low
   if $window < margin
@@ -88,6 +104,8 @@ foreach window tail_divider sink forced vcap io cascode_high cascode_low
 end
 echo "vref = $&vref"
 echo "vx = $&vx"
+echo "vref_window_low = $&vref_low"
+echo "vref_window_high = $&vref_high"
 echo "swing_v = $&swing"
 echo "vsg_loop_rest = $&loop_rest"
 echo "vsg_tail_peak = $&tail_peak"

@@ -40,6 +40,14 @@ at their m = 30 peak currents, with VREF from the real bias block. It gives:
      - 1.123
      - 1.203
      - 0.991
+   * - VREF (V)
+     - 0.677
+     - 0.417
+     - 0.989
+   * - VREF window, low and high (V)
+     - 0.376 to 0.902
+     - 0.373 to 0.651
+     - 0.809 to 1.183
    * - Smallest window margin (V)
      - 0.226
      - 0.044
