@@ -75,21 +75,21 @@ Findings
      - serious
      - Alternating loops with level-shifted tails everywhere; VREF = VDD - Vx
      - rows headroom_margin and integrator_margin at every corner; thd and ac at slow
-     - headroom margin 0.044 V at slow (worst); integrator margin 0.021 V at slow; THD 0.62% at slow
+     - headroom margin 0.044 V at slow (worst); integrator margin 0.021 V at slow; THD 0.65% at slow
    * - A PMOS diode on IBIAS let the source's shunt raise I0 by 17 to 27%
      - serious
      - I0 flows into an NMOS diode (NB), 0.17 to 0.31 V above VSS; benches drive IBIAS and IN
        through 1 TOhm in parallel with 1 pF
      - rows bias_iref (every corner, within 1%) and supply_shift (tt, f3db within 1% from 1.62 to
        1.98 V)
-     - -0.42% worst (fast); 0.35%
+     - -0.42% worst (fast); 0.36%
    * - VREF cannot sink the capacitors' currents (up to 10 nA after a 30 I0 step)
      - serious
      - VREF is driven by a push-pull feedback driver with 31 pF of MIM capacitance as its dominant
        pole
      - rows vref_step (30 I0 step, 50 mV), bias_vref_dc (2 nA, 20 mV), bias_vref_pulse (10 nA,
        50 mV), vref_loop (overshoot, 25%)
-     - 11.6 mV, 3.2 mV, 38 mV, 3.9% (each worst at fast)
+     - 11.7 mV, 3.2 mV, 38 mV, 3.9% (each worst at fast)
    * - Mismatch yield sat on the 36-of-40 line
      - serious
      - NMOS copies of 40 um2 and PMOS gain-path copies of 120 um2, each its own instance. The PMOS
@@ -97,13 +97,14 @@ Findings
        moves the offset and the corner but not the gain, and their gate capacitance sits on the
        state lines
      - row mismatch (40 samples at slow); a recorded 200-sample run outside CI
-     - 39 of 40 at slow. The gain spread is 0.26 dB, the corner spread 9.8 Hz around 134 Hz, so the
-       corner sets the yield. The 200-sample run is not made yet
+     - 40 of 40 at slow. The gain spreads by 0.22 dB (sigma, -0.58 to +0.39 dB) and the corner by
+       9.8 Hz around 133 Hz (117 to 156 Hz), so the corner sets the yield. The 200-sample run is not
+       made yet
    * - Parasitic poles add up along a state line and raise the corner and the overshoot
      - serious
-     - Small loop devices and tails; C is set from the simulated f3db (148.0 Hz at tt)
+     - Small loop devices and tails; C is set from the simulated f3db (147.7 Hz at tt)
      - row stability at every corner (3%); the model's agreement once the model exists
-     - 1.51% worst (slow)
+     - 1.52% worst (slow)
    * - The crossed corners had no margin
      - moderate
      - The typical corner aims at 148 Hz; the source's leak is gone
@@ -123,8 +124,7 @@ Findings
        1 to 9, which shows kilohertz ringing on the peaks
      - rows integrator_loops, splitter_loops and vref_loop (25% each, every corner); row ringing
        (1% at m = 30, every corner)
-     - integrator 16.2%, VREF 3.9%, ringing 0.14% (worst corners); splitter in the pending list
-       while its loops are reworked
+     - integrator 16.2%, splitter 12.9%, VREF 3.9%, ringing 0.14% (each worst at fast or slow)
    * - A filter that powers up into a wrong stable state passes the start-up row, because each
        current is compared with its own final value
      - serious
@@ -132,4 +132,4 @@ Findings
        their values at the full-supply operating point; a probe still off its value at 30 ms gives
        1000 ms, which fails the row
      - row startup at every corner; tests of the measurement with a stuck probe
-     - 3.9 to 4.4 ms
+     - 4.4 to 4.7 ms

@@ -89,10 +89,24 @@ Splitter loops oscillated
    source node slow. Fix: MIM compensation (a dominant pole on the lower forced drain, bypasses
    across both shifters, and a feedforward capacitor from IN to the lower tail gate).
 
+Splitter tail read 30% at rest
+   The upper tail's gate overshot 28 to 33% after a small input step at rest, at every corner.
+   Cause: a slow drift rather than ringing. The lower tail loop crossed over near 0.9 kHz (0.25 nA
+   forced current against 1.25 pF on its forced drain), so its source node crept for milliseconds
+   after every step and IN's loop followed. Fix: about 0.5 nA in the lower forced device, a 4/1
+   P2 and a 20/0.5 tail to keep that source node light, and retuned compensation capacitors. The
+   worst loop now reads 11 to 13%.
+
+Splitter rang at the +15 nA peak
+   The output current rang 22 to 27% at the positive peak. Cause: there the upper tail carries the
+   signal inside IN's loop, and it was slower than IN's crossover near 29 kHz. Fix: a 10/0.5 upper
+   tail, a larger bypass across its shifter, and 0.5 pF of MIM on IN as that loop's dominant pole.
+
 Splitter copy errors
    u_U - u_L erred by 5 to 8% of the signal at 15 nA. Cause: nfet_01v8 copies gain 6 to 9% between
-   0.4 and 1.1 V of drain voltage, even at L = 20. Fix: cascoded phase mirrors, with the OL cascode's
-   gate from a quarter-size replica of P1 so that P1c keeps its headroom at slow.
+   0.4 and 1.1 V of drain voltage, even at L = 20. Fix: cascoded phase mirrors. The u_L mirror's input is
+   a stacked diode pair, which also lifts P1c's drain towards IN. At slow the integrators' X nodes
+   sit too low for these cascodes, which is on the pending list.
 
 Splitter rest phases at 0.64 nA
    Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4

@@ -2,26 +2,16 @@ splitter small-signal transfer from IIN to OU - OL at rest
 
 * parameters
 .param i0 = 0.5n
-.param iindc = 0.5n
 
 * supplies
 vdd VDD 0 {vdd}
-vaux aux 0 {vdd}
 
-* bias stand-in
-inb aux nb {i0}
-xnb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb5 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb6 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-ipb pb 0 {i0}
-xpb pb pb aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-iref vref 0 0.25n
-xref1 mid mid aux aux sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xref2 vref vref mid mid sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ stands in for the push-pull driver at high frequency
+* bias, I0 into NB through 1 TOhm || 1 pF
+ibias 0 nb dc {i0}
+rbias nb 0 1T
+cbias nb 0 1p
+xbias VDD 0 nb vref pb io1 io2 io3 pohsi_bias
+vio3 VDD io3 0
 
 * input source, 1 TOhm || 1 pF
 iin 0 src dc 0 ac 1
@@ -32,11 +22,13 @@ vsin src IN 0
 * device under test
 xdut VDD 0 vref pb nb IN OU OL pohsi_splitter
 
-* integrator 1 forced devices as loads
-vsu du OU 0
-xldu du du aux aux sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
-vsl dl OL 0
-xldl dl dl aux aux sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* integrator 1 as wired at the top level
+vsu xu1 OU 0
+vsl xl1 OL 0
+xi1 VDD 0 vref pb nb io1 xu1 xl1 xl1 xu2 0 xu1 xl2 0 pohsi_integrator
+
+* integrator 2, lossy, so its X nodes sit at I_DC
+xi2 VDD 0 vref pb nb io2 xu2 xl2 xl2 0 0 xu2 0 0 pohsi_integrator
 
 .control
 set num_threads=1
@@ -47,12 +39,16 @@ op
 let vin = v(IN)
 echo "splitter_ac_in_v = $&vin"
 
-ac dec 50 1 10k
+ac dec 50 1 100k
 let h = (i(vsu) - i(vsl))
 let hdb = db(h)
+let hphase = 180 / pi * cph(h)
 meas ac splitter_ac_gain_db find hdb at=10
+meas ac splitter_ac_phase150_deg find hphase at=150
 let level = splitter_ac_gain_db - 3
 meas ac splitter_f3db_hz when hdb=level fall=1
+let delay = -splitter_ac_phase150_deg / 360 / 150 * 1e6
+echo "splitter_delay_us = $&delay"
 
 * a failed measure leaves no vector, so this line stops the run
 let checked = splitter_f3db_hz

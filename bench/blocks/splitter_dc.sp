@@ -1,26 +1,18 @@
-splitter dc transfer and geometric-mean law, IIN from -15 to 15 nA
+splitter dc transfer, geometric-mean law and saturation margins, IIN from -15 to 15 nA
 
 * parameters
 .param i0 = 0.5n
-.param iindc = 0.5n
 
-* supplies
+* supplies, the splitter on its own so that its rest current can be read
 vdd VDD 0 {vdd}
-vaux aux 0 {vdd}
+vsplit VSPLIT 0 {vdd}
 
-* bias stand-in
-inb aux nb {i0}
-xnb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb5 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb6 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-ipb pb 0 {i0}
-xpb pb pb aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-iref vref 0 0.25n
-xref1 mid mid aux aux sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xref2 vref vref mid mid sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* bias, I0 into NB through 1 TOhm || 1 pF
+ibias 0 nb dc {i0}
+rbias nb 0 1T
+cbias nb 0 1p
+xbias VDD 0 nb vref pb io1 io2 io3 pohsi_bias
+vio3 VDD io3 0
 
 * input source, 1 TOhm || 1 pF
 iin 0 src dc 0
@@ -29,40 +21,72 @@ csrc src 0 1p
 vsin src IN 0
 
 * device under test
-xdut VDD 0 vref pb nb IN OU OL pohsi_splitter
+xdut VSPLIT 0 vref pb nb IN OU OL pohsi_splitter
 
-* integrator 1 forced devices as loads
-vsu du OU 0
-xldu du du aux aux sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
-vsl dl OL 0
-xldl dl dl aux aux sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* integrator 1 as wired at the top level
+vsu xu1 OU 0
+vsl xl1 OL 0
+xi1 VDD 0 vref pb nb io1 xu1 xl1 xl1 xu2 0 xu1 xl2 0 pohsi_integrator
+
+* integrator 2, lossy, so its X nodes sit at I_DC
+xi2 VDD 0 vref pb nb io2 xu2 xl2 xl2 0 0 xu2 0 0 pohsi_integrator
 
 .control
 set num_threads=1
-save i(vsin) i(vsu) i(vsl) i(vdd) v(IN) v(vref)
-dc iin -15n 15n 0.1n
+save i(vsin) i(vsu) i(vsl) i(vsplit) v(IN) v(vref) v(OU) v(OL) v(VSPLIT)
++ v(xdut.s1) v(xdut.nl2) v(xdut.s2) v(xdut.d2) v(xdut.d3) v(xdut.tu) v(xdut.ku) v(xdut.kl) v(xdut.kf)
+dc iin -15n 15n 1n
+
+* copy error and geometric mean
 let iinto = i(vsin)
 let uu = i(vsu)
 let ul = i(vsl)
 let err = abs(uu - ul - iinto) / 0.5n * 100
 let gm = uu * ul / (0.5n * 0.5n) - 1
 let near = abs(iinto) le 5.01n
-let rest = 150
+let e5 = vecmax(err * near)
+let e15 = vecmax(err)
+let g5 = 100 * vecmax(abs(gm) * near)
+let elo = err[0]
+let ehi = err[30]
+let g15 = 100 * vecmax(abs(gm))
+
+* rest point, sample 15 is IIN = 0
+let rest = 15
 let uurest = uu[rest] / 1n
 let ulrest = ul[rest] / 1n
 let vin = v(IN)
 let vinrest = vin[rest]
-let idd = -i(vdd)
+let vinlo = vin[0]
+let vinhi = vin[30]
+let idd = -i(vsplit)
 let iddrest = idd[rest] / 1n
 let vrefrest = v(vref)[rest]
-let e5 = vecmax(err * near)
-let e15 = vecmax(err)
-let g5 = 100 * vecmax(abs(gm) * near)
-let g15 = 100 * vecmax(abs(gm))
-let vinlo = vin[0]
-let vinhi = vin[300]
+
+* saturation margins over the sweep, 0.12 V (five VT) each
+let top = v(VSPLIT)
+let mtail1 = vecmin(top - v(xdut.s1)) - 0.12
+let mtail2 = vecmin(top - v(xdut.s2)) - 0.12
+let mp2 = vecmin(v(xdut.s1) - v(xdut.d2)) - 0.12
+let mp1c = vecmin(v(xdut.s1) - v(xdut.nl2)) - 0.12
+let mp3 = vecmin(v(xdut.s2) - v(xdut.d3)) - 0.12
+let mp4 = vecmin(v(xdut.s2) - v(xdut.tu)) - 0.12
+let mforce2 = vecmin(v(xdut.d2)) - 0.12
+let mforce3 = vecmin(v(xdut.d3)) - 0.12
+let msinku = vecmin(v(OU) - v(xdut.ku)) - 0.12
+let msinkl = vecmin(v(OL) - v(xdut.kl)) - 0.12
+let mfeed = vecmin(v(IN) - v(xdut.kf)) - 0.12
+let margin = mtail1
+foreach m mtail2 mp1c mp2 mp3 mp4 mforce2 mforce3 msinku msinkl mfeed
+  if $m < margin
+    let margin = $m
+  end
+end
+
 echo "splitter_err5_pct = $&e5"
 echo "splitter_err15_pct = $&e15"
+echo "splitter_err_m15_pct = $&elo"
+echo "splitter_err_p15_pct = $&ehi"
 echo "splitter_gm_err5_pct = $&g5"
 echo "splitter_gm_err15_pct = $&g15"
 echo "splitter_uu_rest_na = $&uurest"
@@ -72,5 +96,17 @@ echo "splitter_in_min15_v = $&vinlo"
 echo "splitter_in_max15_v = $&vinhi"
 echo "splitter_vref_v = $&vrefrest"
 echo "splitter_idd_rest_na = $&iddrest"
+echo "splitter_margin_tail1_v = $&mtail1"
+echo "splitter_margin_tail2_v = $&mtail2"
+echo "splitter_margin_p1c_v = $&mp1c"
+echo "splitter_margin_p2_v = $&mp2"
+echo "splitter_margin_p3_v = $&mp3"
+echo "splitter_margin_p4_v = $&mp4"
+echo "splitter_margin_force2_v = $&mforce2"
+echo "splitter_margin_force3_v = $&mforce3"
+echo "splitter_margin_sinku_v = $&msinku"
+echo "splitter_margin_sinkl_v = $&msinkl"
+echo "splitter_margin_feedback_v = $&mfeed"
+echo "splitter_margin_v = $&margin"
 .endc
 .end

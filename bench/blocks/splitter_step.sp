@@ -4,25 +4,18 @@ splitter step response of the input loop and both level-shifted tails
 .param i0 = 0.5n
 .param idc = 0
 .param istep = {max(25p, 0.05*abs(idc))}
+.param step2 = 0
+.param step3 = 0
 
 * supplies
 vdd VDD 0 {vdd}
-vaux aux 0 {vdd}
 
-* bias stand-in
-inb aux nb {i0}
-xnb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb2 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb3 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb4 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb5 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb6 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-ipb pb 0 {i0}
-xpb pb pb aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-iref vref 0 0.25n
-xref1 mid mid aux aux sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xref2 vref vref mid mid sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ stands in for the push-pull driver at high frequency
+* bias, I0 into NB through 1 TOhm || 1 pF
+ibias 0 nb dc {i0}
+rbias nb 0 1T
+cbias nb 0 1p
+xbias VDD 0 nb vref pb io1 io2 io3 pohsi_bias
+vio3 VDD io3 0
 
 * input source, 1 TOhm || 1 pF, 5% step with 10 us edges
 iin 0 src pwl(0 {idc} 100u {idc} 110u {idc+istep})
@@ -33,11 +26,19 @@ vsin src IN 0
 * device under test
 xdut VDD 0 vref pb nb IN OU OL pohsi_splitter
 
-* integrator 1 forced devices as loads
-vsu du OU 0
-xldu du du aux aux sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
-vsl dl OL 0
-xldl dl dl aux aux sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* idle tail steps
+* At a peak the input step hardly moves the tail that carries no signal, so that tail is stepped
+* on its own at 1.1 ms: 5% of its forced current is sunk from the forced drain.
+istep2 xdut.d2 0 pwl(0 0 1100u 0 1110u {step2})
+istep3 xdut.d3 0 pwl(0 0 1100u 0 1110u {step3})
+
+* integrator 1 as wired at the top level
+vsu xu1 OU 0
+vsl xl1 OL 0
+xi1 VDD 0 vref pb nb io1 xu1 xl1 xl1 xu2 0 xu1 xl2 0 pohsi_integrator
+
+* integrator 2, lossy, so its X nodes sit at I_DC
+xi2 VDD 0 vref pb nb io2 xu2 xl2 xl2 0 0 xu2 0 0 pohsi_integrator
 
 .control
 set num_threads=1
@@ -46,19 +47,20 @@ set worst = 0
 
 foreach idcval 0 5n -5n 15n -15n
   alterparam idc = $idcval
-  reset
-  tran 0.2u 3m 0 1u
-  let out = i(vsu) - i(vsl)
-  let tail1 = -v(xdut.g1)
-  let tail2 = -v(xdut.g2)
+  alterparam step2 = 0
+  alterparam step3 = 0
 
-  * case name, and which tails carry the step there
+  * case name, the waves that carry the input step, and the idle tail
   let d = $idcval
   set point = _rest
   set waves = ( out tail1 tail2 )
+  set idle = tail1
+  let stepped = 0
   if d > 1n
     set point = _p5
     set waves = ( out tail2 )
+    let stepped = 1
+    alterparam step2 = 28p
   end
   if d > 10n
     set point = _p15
@@ -66,16 +68,28 @@ foreach idcval 0 5n -5n 15n -15n
   if d < -1n
     set point = _m5
     set waves = ( out tail1 )
+    set idle = tail2
+    let stepped = 1
+    alterparam step3 = 52p
   end
   if d < -10n
     set point = _m15
   end
 
-  * windows, as sample masks (the step is at 100 us, maxstep 1 us)
-  let before = (time ge 60u) * (time le 100u)
+  reset
+  tran 0.2u 2.1m 0 1u
+  let out = i(vsu) - i(vsl)
+  let tail1 = -v(xdut.g1)
+  let tail2 = -v(xdut.g2)
+
+  * windows, as sample masks (maxstep 1 us)
   let early = (time ge 10u) * (time le 30u)
-  let after = time ge 110u
-  let final = time ge 2.8m
+  let before = (time ge 60u) * (time le 100u)
+  let after = (time gt 100u) * (time le 1.1m)
+  let final = (time ge 1.0m) * (time le 1.1m)
+  let before2 = (time ge 1.06m) * (time le 1.1m)
+  let after2 = time gt 1.1m
+  let final2 = time ge 2.0m
 
   * an unsettled operating point shows as drift before the step
   let instep = mean(out * final) / mean(final) - mean(out * before) / mean(before)
@@ -99,6 +113,24 @@ foreach idcval 0 5n -5n 15n -15n
       let os = 100 * (ymin - y1) / dy
     end
     echo "splitter_os_$wave$point = $&os"
+    if os > $worst
+      set worst = "$&os"
+    end
+  end
+
+  * the idle tail's own step
+  if stepped > 0
+    let y = $idle
+    let y0 = mean(y * before2) / mean(before2)
+    let y1 = mean(y * final2) / mean(final2)
+    let ymax = vecmax(y * after2 + (1 - after2) * y0)
+    let dy = y1 - y0
+    let os = 100 * (ymax - y1) / dy
+    if dy < 0
+      let os = 999
+      echo "idle $idle at $point stepped the wrong way"
+    end
+    echo "splitter_os_idle_$idle$point = $&os"
     if os > $worst
       set worst = "$&os"
     end

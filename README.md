@@ -38,16 +38,16 @@ corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.9
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Passband gain at 10 Hz (dB) | 0 +- 1 | 0.011 | -0.112 | 0.029 |
-| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 148.0 | 135.3 | 157.8 |
-| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 60.0 | 63.1 | 58.8 |
-| THD, 10 Hz at m = 10 (%) | under 2 | 0.66 | 0.62 | 1.26 |
-| THD, 10 Hz at m = 30 (%, stretch) | under 2 at tt | 0.68 | | |
+| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.021 | -0.134 | 0.005 |
+| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 147.7 | 135.1 | 157.4 |
+| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 59.3 | 62.2 | 58.0 |
+| THD, 10 Hz at m = 10 (%) | under 2 | 0.53 | 0.65 | 1.17 |
+| THD, 10 Hz at m = 30 (%, stretch) | under 2 at tt | 0.54 | | |
 | Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.93 | | |
-| Quiescent power, I0 included (nW) | under 100 at tt | 79.2 | | |
-| Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 39 | |
-| Step overshoot, I0 step (%) | under 3 | 1.48 | 1.51 | 1.49 |
-| Settling after a 100 us supply ramp (ms) | under 20 | 3.9 | 4.4 | 4.2 |
+| Quiescent power, I0 included (nW) | under 100 at tt | 78.9 | | |
+| Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 40 | |
+| Step overshoot, I0 step (%) | under 3 | 1.50 | 1.52 | 1.50 |
+| Settling after a 100 us supply ramp (ms) | under 20 | 4.4 | 4.7 | 4.6 |
 | Model f3db against the transistors (%) | within 5 | not built yet | | |
 | Dynamic range (dB, stretch, model) | 80 | not built yet | | |
 
