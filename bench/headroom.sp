@@ -5,7 +5,7 @@ pohsi headroom windows
 .param tail_w=20 tail_l=0.5
 .param shift_w=40 shift_l=1
 .param copy_w=4 copy_l=10
-.param shift_i=0.25n
+.param shift_i=0.48n
 
 * sources
 vdd vdd 0 {vdd}

@@ -32,10 +32,10 @@ at their m = 30 peak currents, with VREF from the real bias block. It gives:
      - 0.708
      - 0.786
      - 0.596
-   * - VSG of a 40/1 shifter at 0.25 nA (V)
-     - 0.571
-     - 0.649
-     - 0.453
+   * - VSG of a 40/1 shifter at 0.48 nA (V)
+     - 0.593
+     - 0.670
+     - 0.478
    * - Vx = VDD - VREF (V)
      - 1.123
      - 1.203
@@ -47,11 +47,11 @@ at their m = 30 peak currents, with VREF from the real bias block. It gives:
    * - VREF window, low and high (V)
      - 0.376 to 0.902
      - 0.373 to 0.651
-     - 0.809 to 1.183
+     - 0.783 to 1.183
    * - Smallest window margin (V)
      - 0.226
      - 0.044
-     - 0.180
+     - 0.194
 
 Two stacked PMOS VSG and a sink need about 1.64 V at slow, so every loop is alternating: each loop
 device stands one VSG below VDD or below a tail, and every tail is set by a level shifter. VREF
