@@ -112,9 +112,11 @@ Splitter rest phases at 0.64 nA
    Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4
    and P3 at 10/1, which centre the phases at 0.5 nA.
 
-Shifter bias 74% high
-   A PB copy of W = 2, L = 4 gave 0.435 nA instead of 0.25 nA in the splitter. Cause: narrow-width
-   effects. Fix: W = 4, L = 8.
+Shifter bias nearly doubled
+   A PB copy of W = 2, L = 4, meant as half a unit (0.25 nA), gives 0.47 to 0.48 nA at every corner.
+   Cause: narrow-width effects. Fix: the splitter's shifters use W = 2, L = 8 (about 0.22 nA). The
+   integrator's shifters keep W = 2, L = 4 at about 0.48 nA, which their loops and the headroom bench
+   now assume.
 
 Benches
 -------
