@@ -124,7 +124,9 @@ Findings
        1 to 9, which shows kilohertz ringing on the peaks
      - rows integrator_loops, splitter_loops and vref_loop (25% each, every corner); row ringing
        (1% at m = 30, every corner)
-     - integrator 16.2%, splitter 12.9%, VREF 3.9%, ringing 0.14% (each worst at fast or slow)
+     - integrator 16.2%, splitter 24.9%, VREF 3.9%, ringing 0.14% (each worst at fast or slow). The
+       splitter's worst is its upper tail stepped directly at rest, which settles in two time
+       constants, so its margin to the 25% row is thin
    * - A filter that powers up into a wrong stable state passes the start-up row, because each
        current is compared with its own final value
      - serious

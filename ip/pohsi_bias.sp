@@ -59,7 +59,7 @@ XIOC3 IO3 NBC io3_low VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.5
 * the capacitors charged. XK2 pushes NB up until the PB line is live, then XK1 lifts its gate to VDD
 * and both carry no current.
 XK1 kick PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ PMOS unit, idle once kick reaches VDD
-XK2 NB kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak injector, a fraction of a uA
+XK2 NB kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak injector, long and narrow to limit the kick
 XKC kick VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds kick low through the supply ramp
 
 * Io cascode bias

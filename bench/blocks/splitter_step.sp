@@ -26,9 +26,10 @@ vsin src IN 0
 * device under test
 xdut VDD 0 vref pb nb IN OU OL pohsi_splitter
 
-* idle tail steps
+* direct tail steps
 * At a peak the input step hardly moves the tail that carries no signal, so that tail is stepped
-* on its own at 1.1 ms: 5% of its forced current is sunk from the forced drain.
+* on its own at 1.1 ms: 5% of its forced current is sunk from the forced drain. At rest each tail
+* is stepped this way too, in a run of its own.
 istep2 xdut.d2 0 pwl(0 0 1100u 0 1110u {step2})
 istep3 xdut.d3 0 pwl(0 0 1100u 0 1110u {step3})
 
@@ -45,7 +46,9 @@ set num_threads=1
 save i(vsu) i(vsl) v(xdut.g1) v(xdut.g2)
 set worst = 0
 
-foreach idcval 0 5n -5n 15n -15n
+* rest runs twice, once with each tail stepped on its own at 1.1 ms
+let restrun = 0
+foreach idcval 0 0 5n -5n 15n -15n
   alterparam idc = $idcval
   alterparam step2 = 0
   alterparam step3 = 0
@@ -56,6 +59,17 @@ foreach idcval 0 5n -5n 15n -15n
   set waves = ( out tail1 tail2 )
   set idle = tail1
   let stepped = 0
+  if abs(d) < 1n
+    let restrun = restrun + 1
+    let stepped = 1
+    if restrun < 2
+      alterparam step2 = 28p
+    else
+      set point = _rest2
+      set idle = tail2
+      alterparam step3 = 52p
+    end
+  end
   if d > 1n
     set point = _p5
     set waves = ( out tail2 )
