@@ -95,7 +95,9 @@ Splitter tail read 30% at rest
    forced current against 1.25 pF on its forced drain), so its source node crept for milliseconds
    after every step and IN's loop followed. Fix: about 0.5 nA in the lower forced device, a 4/1
    P2 and a 20/0.5 tail to keep that source node light, and retuned compensation capacitors. The
-   worst loop now reads 11 to 13%.
+   input steps now read 11 to 13% at
+   worst, and a direct step on the upper tail at rest reads 22 to 25%, a two-time-constant settle
+   that leaves little margin to the 25% row.
 
 Splitter rang at the +15 nA peak
    The output current rang 22 to 27% at the positive peak. Cause: there the upper tail carries the
