@@ -115,6 +115,27 @@ def test_overshoot_without_step_fails():
         measure.overshoot_pct(time, np.ones_like(time), (0.5e-3, 1e-3), 1e-3, (12e-3, 14e-3))
 
 
+def test_step_gain_known_answer_and_sign():
+    time = uneven_time(0.014, 20000)
+    value, _ = step_wave(time, 0.5, 1e-3, None)
+    args = (time, value + 3.0, (0.5e-3, 1e-3), (12e-3, 14e-3))
+    assert measure.step_gain(*args, 0.5) == pytest.approx(1.0, rel=1e-3)
+    assert measure.step_gain(*args, 1.0) == pytest.approx(0.5, rel=1e-3)
+    assert measure.step_gain(*args, -0.5) == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_step_gain_of_a_latched_output_is_zero():
+    time = uneven_time(0.014, 2000)
+    value = np.full_like(time, 777.6)
+    assert measure.step_gain(time, value, (0.5e-3, 1e-3), (12e-3, 14e-3), 0.5) == pytest.approx(0.0)
+
+
+def test_step_gain_zero_size_fails():
+    time = uneven_time(0.014, 2000)
+    with pytest.raises(measure.MeasureError):
+        measure.step_gain(time, np.ones_like(time), (0.5e-3, 1e-3), (12e-3, 14e-3), 0.0)
+
+
 def test_excursion_picks_worst_side():
     time = uneven_time(0.04, 20000)
     value = np.full_like(time, 0.6)
@@ -202,3 +223,14 @@ def run_main(argv):
     with contextlib.redirect_stdout(buffer):
         assert measure.main(argv) == 0
     return buffer.getvalue()
+
+
+def test_step_command_prints_gain(tmp_path):
+    time = uneven_time(0.04, 20000)
+    value, _ = step_wave(time, 0.5, 1e-3, None)
+    wave = write(tmp_path, ["time", "out", "vref"], [time, value, np.full_like(time, 0.6)])
+    out = run_main(["step", wave, "--signal", "out", "--reference", "vref", "--edge", "1e-3",
+                    "--settled", "12e-3", "14e-3", "--size", "0.25",
+                    "--large-edge", "25e-3", "--large-stop", "40e-3"])
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["step_gain"]) == pytest.approx(2.0, rel=1e-3)

@@ -130,6 +130,15 @@ def overshoot_pct(time, value, before, after, end):
     return max(0.0, 100 * (peak - final) / step)
 
 
+def step_gain(time, value, before, end, size):
+    """Settled change of the output over the input step `size`, both in the signal's unit."""
+    if size == 0:
+        raise MeasureError("the input step is zero")
+    initial = np.mean(window(time, value, *before)[1])
+    final = np.mean(window(time, value, *end)[1])
+    return float((final - initial) / size)
+
+
 def excursion(time, value, before, start, stop):
     """Largest distance from the mean over the window `before`, within [start, stop]."""
     reference = np.mean(window(time, value, *before)[1])
@@ -180,6 +189,7 @@ def main(argv=None):
     step.add_argument("--reference", required=True)
     step.add_argument("--edge", type=float, required=True)
     step.add_argument("--settled", type=float, nargs=2, required=True)
+    step.add_argument("--size", type=float, required=True, help="input step, in the signal's unit")
     step.add_argument("--large-edge", type=float, required=True)
     step.add_argument("--large-stop", type=float, required=True)
 
@@ -209,6 +219,7 @@ def main(argv=None):
             before = (args.edge * 0.5, args.edge)
             end = tuple(args.settled)
             print(f"overshoot_pct = {overshoot_pct(time, signal, before, args.edge, end):.6g}")
+            print(f"step_gain = {step_gain(time, signal, before, end, args.size):.6g}")
             reference = column(data, args.reference)
             swing = excursion(time, reference, (args.large_edge * 0.9, args.large_edge),
                               args.large_edge, args.large_stop)
