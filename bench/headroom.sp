@@ -46,6 +46,14 @@ vlevel level 0 {vload}
 xcopy d7 d7 0 0 sky130_fd_pr__nfet_01v8 w={copy_w} l={copy_l} as={copy_w*0.29} ad={copy_w*0.29} ps={2*(copy_w+0.29)} pd={2*(copy_w+0.29)}
 icopy vdd d7 15n
 
+* output stage inputs at rest and with the upper phase at its m = 30 peak
+xout_rest vdd 0 pb nb iu_rest il_rest level pohsi_output
+iu_rest iu_rest 0 0.5n
+il_rest il_rest 0 0.5n
+xout_peak vdd 0 pb nb iu_peak il_peak level pohsi_output
+iu_peak iu_peak 0 15n
+il_peak il_peak 0 {0.25n/15}
+
 .control
 set num_threads=1
 op
@@ -102,6 +110,28 @@ foreach window tail_divider sink forced vcap io cascode_high cascode_low
     let margin = $window
   end
 end
+* output stage inputs
+* Integrator 3's output copies sink from IU and IL, and each input's NMOS cascode sits above them.
+let x_rest = v(vdd) - tail_rest - shift
+let x_peak = v(vdd) - tail_peak - shift
+let iu_copy = v(iu_peak) - 0.12
+let iu_shift = v(xout_peak.upper_gate) - v(iu_peak) - 0.12
+let il_shift = v(xout_rest.lower_gate) - v(il_rest) - 0.12
+let iu_x_rest_mv = 1000 * (v(iu_rest) - x_rest)
+let iu_x_peak_mv = 1000 * (v(iu_peak) - x_peak)
+foreach window iu_copy iu_shift il_shift
+  if $window < margin
+    let margin = $window
+  end
+end
+echo "iu_rest_v = $&v(iu_rest)"
+echo "iu_peak_v = $&v(iu_peak)"
+echo "iu_x_rest_mv = $&iu_x_rest_mv"
+echo "iu_x_peak_mv = $&iu_x_peak_mv"
+echo "margin_iu_copy = $&iu_copy"
+echo "margin_iu_shift = $&iu_shift"
+echo "margin_il_shift = $&il_shift"
+
 echo "vref = $&vref"
 echo "vx = $&vx"
 echo "vref_window_low = $&vref_low"
