@@ -69,6 +69,19 @@ Gain of +0.36 dB
    the filter's loops sink from X nodes two PMOS VSG under VDD (about 0.5 V), and the nfet copies gain
    about 1% per 0.1 V of drain voltage. Fix: a wide PMOS diode in series with each output-stage input
    puts those drains two VSG under VDD as well. The gain now reads -0.11 to +0.03 dB.
+   That diode had its body on the wrong terminal and was replaced (next entry).
+
+Output level shifts conducted through their wells
+   The 40/1 PMOS diodes in series with the output mirrors' inputs had their body on IU and IL, the
+   lower terminal. The junction bench read their drain junctions forward biased by 357 mV at rest
+   at tt (441 mV at slow, 221 mV at fast) and by up to 537 mV at the m = 30 peaks. On silicon that
+   junction is a vertical PNP into the substrate. Moving the body alone drops a full VSG, puts IU and
+   IL under the X nodes and drives integrator 3's output copies into triode at slow. Fix: each input
+   now goes through an NMOS cascode (4/1) whose gate sits one cascode VGS above a replica of the X
+   node, a tail and a shifter VSG under VDD at the same current densities, biased from PB and NB
+   (0.5 nA). IU and IL now sit within 4 mV of the X level at rest and 32 mV at the m = 30 peak at
+   every corner, no junction in the filter is forward biased, and the output stage's U and L gains
+   are both within 0.03% of one.
 
 Icap_L cascode starved
    The low-voltage cascode left its mirror devices at 0.10 V and the cascode itself at 0.09 V at the
@@ -128,6 +141,11 @@ Overshoot read from noise
    the simulator's tolerance or the slow drift, so the overshoot readings were noise (22% false).
    Fix: steps sized to move every observed node by at least 0.5 mV, and the tails bench fails a run
    whose step is smaller.
+
+Junction figure needed the device order
+   ngspice prints at most 21 characters of a device name in ``show``, so two splitter devices printed
+   alike and the first junction measurement refused the run. Fix: tools/junctions.py knows a device
+   by its place in the list and only prints the name.
 
 Figures printed twice
    A ``meas`` result and an ``echo`` under the same name both printed. Fix: measurement vectors have
