@@ -73,15 +73,15 @@ Gain of +0.36 dB
 
 Output level shifts conducted through their wells
    The 40/1 PMOS diodes in series with the output mirrors' inputs had their body on IU and IL, the
-   lower terminal. The junction bench read their drain junctions forward biased by 357 mV at rest
+   lower terminal. The junction bench read their drain junctions forward biased by 358 mV at rest
    at tt (441 mV at slow, 221 mV at fast) and by up to 537 mV at the m = 30 peaks. On silicon that
    junction is a vertical PNP into the substrate. Moving the body alone drops a full VSG, puts IU and
    IL under the X nodes and drives integrator 3's output copies into triode at slow. Fix: each input
    now goes through an NMOS cascode (4/1) whose gate sits one cascode VGS above a replica of the X
    node, a tail and a shifter VSG under VDD at the same current densities, biased from PB and NB
-   (0.5 nA). IU and IL now sit within 4 mV of the X level at rest and 32 mV at the m = 30 peak at
-   every corner, no junction in the filter is forward biased, and the output stage's U and L gains
-   are both within 0.03% of one.
+   (0.5 nA). In the whole filter IU and IL now sit at most 26 mV above the X nodes at rest and 5 mV
+   at the m = 30 peaks at every corner, no junction in the filter is forward biased, and the output
+   stage's U and L gains are both within 0.03% of one.
 
 Icap_L cascode starved
    The low-voltage cascode left its mirror devices at 0.10 V and the cascode itself at 0.09 V at the

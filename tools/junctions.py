@@ -11,7 +11,7 @@ class JunctionError(Exception):
     pass
 
 
-# ngspice messages that mean an operating point did not converge by Newton's method
+# ngspice messages of an operating point not found, or found only by the transient fallback
 FALLBACK = re.compile(r"transient op|source stepping failed|simulation\(s\) aborted|iteration limit|timestep too small", re.IGNORECASE)
 
 

@@ -82,10 +82,11 @@ items in `signoff/pending` are not done yet; `make check` prints that list at th
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a block (`pohsi_bias`, `pohsi_splitter`, `pohsi_integrator`, `pohsi_output`) and the top level `pohsi.sp` |
-| `bench/` | whole-filter testbenches (ac, noise, thd, function, startup, step, supply, headroom) |
+| `bench/` | whole-filter testbenches (ac, noise, thd, function, startup, step, supply, headroom, junctions) |
 | `bench/blocks/` | block testbenches, each loading its block with the next stage |
 | `signoff/` | the sign-off configuration, the locked limits (`pohsi.limits.toml`, never edited) and the pending list |
 | `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
+| `tools/junctions.py` | largest forward bias of any MOS source or drain junction, from the junction bench's operating points |
 | `tests/` | tests of the measurements, with inputs in `tests/cases/` |
 | `doc/` | design review table and design failures |
 
