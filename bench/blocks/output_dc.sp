@@ -25,6 +25,8 @@ XMU0 diode_u diode_u 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.5
 XMU3 copy_u diode_u 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XML0 diode_l diode_l 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XML3 copy_l diode_l 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Gains are taken against the current each copy really sinks, because a copy at the IU level runs
+* 2 to 7% off its diode, as it does in the filter, where the loop copies share that error.
 VIU iu copy_u 0
 VIL il copy_l 0
 CU iu 0 10f
