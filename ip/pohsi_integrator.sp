@@ -39,18 +39,27 @@ xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=8
 xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider U, A2U forced at XU
-xa1u vcap IO sau sau sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sources Icap_U into the capacitor, L = 2 because barrier lowering at L = 1 unbalanced U and L
+xa1u aud IO sau sau sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sources Icap_U through xcu, L = 2 against barrier lowering
 xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ forced at XU, small gate for a light source node
 xtau sau gau VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider L, A2L forced at XL
-xa1l icl IO sal sal sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Icap_L into its mirror, as xa1u
+xa1l ald IO sal sal sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Icap_L through xcl into its mirror, as xa1u
 xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa2u
 xtal sal gal VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
+
+* divider drain cascodes
+* a1u would drain into Vcap and a1l into the Icap_L mirror, up to 0.7 V lower at fast, which ran the
+* L divider 1.5% hot and gave 1.2% of second harmonic. Matched cascodes on one gate line hold both
+* drains at the same voltage, gcl plus one VSG, about 0.3 V above VREF at every corner.
+xcu vcap gcl aud aud sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ own well, keeps 0.12 V over Vcap at the m = 30 peak
+xcl icl gcl ald ald sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xcu, so a1u and a1l see one drain voltage
+xfn VDD VREF gcl VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ follower, gcl one VGS under VREF, wide to keep xfs saturated at slow
+xfs gcl NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit, I0/6
 
 * Icap_L mirror, low-voltage cascode
 * Both mirror drains sit at the cascodes' sources, about 0.12 V. A plain copy on Vcap ran 5.5% hot
@@ -95,4 +104,7 @@ cw17 icl VSS 5f
 cw18 icb0 VSS 5f
 cw19 icb1 VSS 5f
 cw20 vcas VSS 5f
+cw21 aud VSS 5f
+cw22 ald VSS 5f
+cw23 gcl VSS 5f
 .ends pohsi_integrator

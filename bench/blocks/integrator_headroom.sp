@@ -61,7 +61,7 @@ foreach dval 0 15 -15
 
   * saturation margins, 0.12 V each
   let vdd_v = v(vdd)
-  let margin = vector(24)
+  let margin = vector(27)
   let margin[0] = vdd_v-v(xi1.sl)
   let margin[1] = vdd_v-v(xi1.su)
   let margin[2] = vdd_v-v(xi1.sb)
@@ -72,9 +72,9 @@ foreach dval 0 15 -15
   let margin[7] = v(xi1.su)-v(xi1.du)
   let margin[8] = v(xi1.su)-v(xi1.phu)
   let margin[9] = v(xi1.sb)-v(xi1.db)
-  let margin[10] = v(xi1.sau)-v(xi1.vcap)
+  let margin[10] = v(xi1.sau)-v(xi1.aud)
   let margin[11] = v(xi1.sau)-v(xu1)
-  let margin[12] = v(xi1.sal)-v(xi1.icl)
+  let margin[12] = v(xi1.sal)-v(xi1.ald)
   let margin[13] = v(xi1.sal)-v(xl1)
   let margin[14] = v(xi1.dl)
   let margin[15] = v(xi1.du)
@@ -86,9 +86,12 @@ foreach dval 0 15 -15
   let margin[21] = v(xl2)
   let margin[22] = v(xi1.icb0)
   let margin[23] = v(xi1.icb1)
+  let margin[24] = v(xi1.aud)-v(xi1.vcap)
+  let margin[25] = v(xi1.ald)-v(xi1.icl)
+  let margin[26] = v(xi1.gcl)
   let margin = margin-0.12
   let index = 0
-  while index < 24
+  while index < 27
     if margin[index] < worst
       let worst = margin[index]
       let worst_phase = $dval
@@ -105,7 +108,8 @@ end
 * devices by number: 0 to 4 tails (E-cell L, E-cell U, B, AU, AL), 5 to 13 loop devices
 * (q1 q2 q3 q4 b2 a1u a2u a1l a2l), 14 to 16 sinks (E-cell L, E-cell U, Icosh), 17 the Icap_L
 * cascode on Vcap, 18 to 21 the sinks at the X nodes of this stage and the next, 22 and 23 the
-* Icap_L mirror devices under their cascodes
+* Icap_L mirror devices under their cascodes, 24 and 25 the divider drain cascodes (xcu, xcl), 26
+* the gcl sink
 echo integrator_margin_v = $&worst
 echo margin_worst_device = $&worst_device
 echo margin_worst_dphase_na = $&worst_phase
