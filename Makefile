@@ -5,8 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := bias_op bias_vref splitter_dc splitter_step splitter_ac integrator_ac \
 	integrator_tails integrator_headroom output_dc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+GDS := build/gds/pohsi_integrator.gds
+WELLS := build/gds/pohsi_integrator_wells.txt
 
-.PHONY: sim check test signoff headroom blocks pending
+.PHONY: sim check test signoff headroom blocks pending layout extracted layout-png
 
 # main job: ac and thd at the typical corner
 sim:
@@ -20,7 +23,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; stops at the first that fails
-signoff:
+signoff: extracted
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -34,3 +37,16 @@ headroom:
 blocks:
 	for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# drawn integrator: GDS and well report, extracted netlist with the wells' edges, picture
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/pohsi_integrator.py ip/pohsi_integrator.sp $(GDS) $(WELLS)
+
+extracted: layout
+	$(SIGNOFF) extract signoff/pohsi_integrator.toml
+	$(PYTHON) tools/wells.py build/extracted/pohsi_integrator.spice $(WELLS) \
+		build/extracted/pohsi_integrator_wells.spice
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/pohsi_integrator.png

@@ -74,25 +74,4 @@ xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* estimated wire loads
-cw1 vcap VSS 10f
-cw2 phu VSS 10f
-cw3 phl VSS 10f
-cw4 sl VSS 5f
-cw5 su VSS 5f
-cw6 dl VSS 5f
-cw7 du VSS 5f
-cw8 gl VSS 5f
-cw9 gu VSS 5f
-cw10 sb VSS 5f
-cw11 db VSS 5f
-cw12 gb VSS 5f
-cw13 sau VSS 5f
-cw14 gau VSS 5f
-cw15 sal VSS 5f
-cw16 gal VSS 5f
-cw17 icl VSS 5f
-cw18 icb0 VSS 5f
-cw19 icb1 VSS 5f
-cw20 vcas VSS 5f
 .ends pohsi_integrator
