@@ -44,8 +44,8 @@ layout:
 	$(PYTHON_EXE) layout/pohsi_integrator.py ip/pohsi_integrator.sp $(GDS) $(WELLS)
 
 extracted: layout
-	$(SIGNOFF) extract signoff/pohsi_integrator.toml
-	$(PYTHON) tools/wells.py build/extracted/pohsi_integrator.spice $(WELLS) \
+	$(SIGNOFF) extract -D wells= --to build/extracted/magic signoff/pohsi_integrator.toml
+	$(PYTHON) tools/wells.py build/extracted/magic/pohsi_integrator.spice $(WELLS) \
 		build/extracted/pohsi_integrator_wells.spice
 
 layout-png: layout

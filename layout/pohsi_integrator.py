@@ -20,36 +20,40 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "boundary": (235, 4),
-    "met3_pin": (70, 16),
+    "met2_pin": (69, 16), "met3_pin": (70, 16),
 }
 
 # Floorplan: rows from top to bottom, each a list of wells (PMOS) or groups (NMOS).
-# A well is (well net, [device names]); "dummy" stands for an off device at that end.
+# A well is (net, first column, [device names]). "dummy" is an off device beside its neighbour,
+# and "|" moves to the next column. The top row's wells set the columns, so that each divider's
+# and E-cell's tail and shifter sit under its well and the loop wires stay short.
 FLOORPLAN = [
-    ("p", [("sau", ["dummy", "xa1u", "xa2u", "dummy"]),
-           ("sl", ["xq1", "xq2"]),
-           ("sb", ["dummy", "xb1", "xb2", "dummy"]),
-           ("su", ["xq4", "xq3"]),
-           ("sal", ["dummy", "xa1l", "xa2l", "dummy"])]),
-    ("p", [("gau", ["xlsau"]), ("gl", ["xls1"]), ("gb", ["xlsb"]), ("gu", ["xls2"]),
-           ("gal", ["xlsal"])]),
-    ("p", [("VDD", ["xtau", "xpau", "xt1", "xp1", "xtb", "xpb", "xpcas", "xt2", "xp2", "xtal",
-                    "xpal"])]),
-    ("n", [("VSS", ["dummy", "xmc0", "xmu0", "xml0", "xmu1", "xml1", "xmuc", "xmlc", "xml2",
-                    "xmu2", "xml3", "xmu3", "xmc1", "dummy"])]),
-    ("n", [("VSS", ["xn1", "xmcc0", "xncas", "xmcc1", "xn2"])]),
+    ("p", [("sau", 0, ["dummy", "xa1u", "xa2u", "dummy"]),
+           ("sl", 1, ["xq1", "xq2"]),
+           ("sb", 2, ["dummy", "xb1", "xb2", "dummy"]),
+           ("su", 3, ["xq4", "xq3"]),
+           ("sal", 4, ["dummy", "xa1l", "xa2l", "dummy"])]),
+    ("p", [("gau", 0, ["xlsau"]), ("gl", 1, ["xls1"]), ("gb", 2, ["xlsb"]), ("gu", 3, ["xls2"]),
+           ("gal", 4, ["xlsal"])]),
+    ("p", [("VDD", 0, ["xtau", "xpau", "|", "xt1", "xp1", "|", "xtb", "xpb", "xpcas", "|",
+                       "xt2", "xp2", "|", "xtal", "xpal"])]),
+    ("n", [("VSS", None, ["dummy", "xmc0", "xmu0", "xml0", "xmu1", "xml1", "xmuc", "xmlc",
+                          "xml2", "xmu2", "xml3", "xmu3", "xmc1", "dummy"])]),
+    ("n", [("VSS", None, ["xn1", "xmcc0", "xncas", "xmcc1", "xn2"])]),
 ]
 
 # device rules (um), see the kit's DRC decks
 FINGER_MAX = 5.0      # widest finger
-UNIT_MAX = 11.0       # widest strip between taps, for the latch-up distance
+UNIT_MAX = 11.0       # widest strip before it gets a tap at each end
+TAP_REACH = 14.5      # latch-up: every diffusion within 15 of a tap
 END = 0.30            # diffusion past the outer gates
 GAP = 0.30            # gate to gate, one contact column
 BAR = (-0.50, -0.20)  # gate bar below the diffusion
-PAD_X = -0.60         # gate contact centre
-TAP_X = (-1.85, -1.44)
+PAD_Y = -0.65         # gate contact, under the first gate
+TAP_X = (-0.71, -0.30)
+SPACE = 0.30          # active to active, implants meet half way
 IMPLANT = 0.125
-WELL = 0.35
+WELL = 0.20
 WELL_GAP = 1.60
 TRACK_PITCH = 0.50
 TRACK_WIDTH = 0.30
@@ -57,6 +61,7 @@ STRAP = 0.26
 TRUNK_PITCH = 0.90
 TRUNK_WIDTH = 0.40
 MIM_GAP = 2.0
+MIM_STRAP = 0.60
 
 
 def snap(value):
@@ -95,8 +100,8 @@ def read_schematic(path):
 
 
 def fingers(width):
-    """Smallest finger count that keeps each finger under FINGER_MAX and on the grid."""
     count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    # finger widths on the grid only, so the fingers sum to the schematic W
     while abs(snap(width / count) * count - width) > 1e-6:
         count += 1
     return count, snap(width / count)
@@ -128,13 +133,14 @@ class Row:
     def __init__(self, drawing, kind, base, height, cursor):
         self.drawing, self.kind, self.base, self.height = drawing, kind, base, height
         self.cursor = cursor
+        self.taps, self.actives = [], []
         self.straps = []      # (x, top, net)
         self.wells = []       # (net, x0, x1)
 
-    def column(self, x, y0, y1, net, enclosure):
+    def column(self, x, y0, y1, net):
         """Contact column: licons in active, li1 over them, one mcon and a met1 strap."""
         d = self.drawing
-        count = int((y1 - y0 - 2 * enclosure + 0.17) / 0.34 + 1e-9)
+        count = int((y1 - y0 - 2 * 0.06 + 0.17) / 0.34 + 1e-9)
         if count < 1:
             raise SystemExit(f"active of {y1 - y0:.3f} um is too narrow for a contact")
         start = snap(y0 + (y1 - y0 - (count * 0.34 - 0.17)) / 2)
@@ -145,65 +151,152 @@ class Row:
         d.square("mcon", x, top - 0.085, 0.17)
         self.straps.append((x, top + 0.06, net))
 
-    def unit(self, x0, model, fingers_count, width, length, drain, gate, source, tap):
+    def tap(self, left, width, net):
         d, y = self.drawing, self.base
-        span = 2 * END + fingers_count * length + (fingers_count - 1) * GAP
+        right, top = left + TAP_X[1] - TAP_X[0], y + max(width, 0.42)
+        implant = "nsdm" if self.kind == "p" else "psdm"
+        d.box("tap", left, y, right, top)
+        d.box(implant, left - SPACE / 2, y - IMPLANT, right + SPACE / 2, top + IMPLANT)
+        self.column((left + right) / 2, y, top, net)
+        self.taps.append((left, right))
+        return right
+
+    def unit(self, x0, count, width, length, drain, gate, source):
+        d, y = self.drawing, self.base
+        span = 2 * END + count * length + (count - 1) * GAP
         d.box("diff", x0, y, x0 + span, y + width)
-        implant, tap_implant = ("psdm", "nsdm") if model == PFET else ("nsdm", "psdm")
-        d.box(implant, x0 - IMPLANT, y - IMPLANT, x0 + span + IMPLANT, y + width + IMPLANT)
+        implant = "psdm" if self.kind == "p" else "nsdm"
+        d.box(implant, x0 - SPACE / 2, y - IMPLANT, x0 + span + SPACE / 2, y + width + IMPLANT)
 
         # gates and their bar
-        for k in range(fingers_count):
+        for k in range(count):
             gx = x0 + END + k * (length + GAP)
             d.box("poly", gx, y + BAR[0], gx + length, y + width + 0.13)
-        last = x0 + END + (fingers_count - 1) * (length + GAP) + length
-        d.box("poly", x0 + PAD_X - 0.185, y + BAR[0], last, y + BAR[1])
-        pad_y = y + (BAR[0] + BAR[1]) / 2
-        d.square("poly", x0 + PAD_X, pad_y, 0.37)
-        d.square("licon", x0 + PAD_X, pad_y, 0.17)
-        d.square("npc", x0 + PAD_X, pad_y, 0.37)
-        d.box("li", x0 + PAD_X - 0.085, pad_y - 0.165, x0 + PAD_X + 0.085, pad_y + 0.165)
-        d.square("mcon", x0 + PAD_X, pad_y, 0.17)
-        self.straps.append((x0 + PAD_X, pad_y + 0.145, gate))
+        last = x0 + END + (count - 1) * (length + GAP) + length
+        d.box("poly", x0 + END, y + BAR[0], last, y + BAR[1])
+        pad_x, pad_y = x0 + END + length / 2, y + PAD_Y
+        d.square("poly", pad_x, pad_y, 0.37)
+        d.square("licon", pad_x, pad_y, 0.17)
+        d.square("npc", pad_x, pad_y, 0.37)
+        d.box("li", pad_x - 0.085, pad_y - 0.165, pad_x + 0.085, pad_y + 0.165)
+        d.square("mcon", pad_x, pad_y, 0.17)
+        self.straps.append((pad_x, pad_y + 0.145, gate))
 
         # source and drain columns
-        for k in range(fingers_count + 1):
+        for k in range(count + 1):
             if k == 0:
                 x = x0 + END - 0.15
-            elif k == fingers_count:
+            elif k == count:
                 x = last + 0.15
             else:
                 x = x0 + END + k * (length + GAP) - GAP / 2
-            self.column(x, y, y + width, source if k % 2 == 0 else drain, 0.06)
+            self.column(x, y, y + width, source if k % 2 == 0 else drain)
+        return x0 + span
 
-        # taps on the left, and on the right too for a long strip (latch-up distance)
-        edges = [x0 + TAP_X[0]]
+    def place(self, count, width, length, drain, gate, source, tap_net, start=None):
+        """One strip of fingers, with a tap ahead of it at a start and for every NMOS strip."""
+        span = 2 * END + count * length + (count - 1) * GAP
+        x0 = self.cursor + SPACE
+        if start is not None or self.kind == "n":
+            left = max(self.cursor + SPACE, start if start is not None else -1e9)
+            self.tap(left, width, tap_net)
+            x0 = left - TAP_X[0]
+        self.cursor = self.unit(x0, count, width, length, drain, gate, source)
+        self.actives.append((x0, self.cursor))
         if span > UNIT_MAX:
-            edges.append(x0 + span + 0.70)
-        for left in edges:
-            right = left + TAP_X[1] - TAP_X[0]
-            tap_top = y + max(width, 0.42)
-            d.box("tap", left, y, right, tap_top)
-            d.box(tap_implant, left - IMPLANT, y - IMPLANT, right + IMPLANT, tap_top + IMPLANT)
-            self.column((left + right) / 2, y, tap_top, tap, 0.06)
-        return max(x0 + span, right)
+            self.cursor = self.tap(self.cursor + SPACE, width, tap_net)
+        return x0
 
-    def device(self, name, device, well_net):
+    def close(self, width, tap_net):
+        """A tap at the end of a well whose far end is out of reach of the last one."""
+        if self.cursor - self.taps[-1][1] > TAP_REACH:
+            self.cursor = self.tap(self.cursor + SPACE, width, tap_net)
+
+    def check_reach(self):
+        """Latch-up: every point of every diffusion within TAP_REACH of a tap."""
+        taps = sorted(self.taps)
+        for x0, x1 in self.actives:
+            points = [x0, x1] + [(a[1] + b[0]) / 2 for a, b in zip(taps, taps[1:])
+                                 if x0 < (a[1] + b[0]) / 2 < x1]
+            worst = max(min(max(t0 - x, x - t1, 0) for t0, t1 in taps) for x in points)
+            if worst > TAP_REACH:
+                raise SystemExit(f"diffusion at {x0:.2f} to {x1:.2f} is {worst:.2f} um from a tap")
+
+    def device(self, name, device, tap_net, start=None):
         drain, gate, source, body = device["nodes"]
-        expected = well_net if device["model"] == PFET else "VSS"
-        if body != expected:
-            raise SystemExit(f"{name}: body on {body}, its place in the floorplan needs {expected}")
+        if body != tap_net:
+            raise SystemExit(f"{name}: body on {body}, its place in the floorplan needs {tap_net}")
         count, width = fingers(device["w"])
         per_unit = max(1, int((UNIT_MAX - 2 * END + GAP) / (device["l"] + GAP)))
+        left = None
         while count > 0:
             here = min(count, per_unit)
-            self.place(device["model"], here, width, device["l"], drain, gate, source, well_net)
-            count -= here
+            x0 = self.place(here, width, device["l"], drain, gate, source, tap_net, start)
+            left = x0 if left is None else left
+            start, count = None, count - here
+        return left
 
-    def place(self, model, count, width, length, drain, gate, source, well_net):
-        x0 = self.cursor + 0.70 - TAP_X[0]
-        tap = well_net if model == PFET else "VSS"
-        self.cursor = self.unit(x0, model, count, width, length, drain, gate, source, tap)
+
+def place_rows(drawing, mosfets, x_start):
+    heights = [max([0.42] + [fingers(mosfets[n]["w"])[1] for _, _, names in wells for n in names
+                             if n in mosfets]) for _, wells in FLOORPLAN]
+    rows, columns, base = [], [], 0.0
+    for number, (kind, wells) in enumerate(FLOORPLAN):
+        row = Row(drawing, kind, base, heights[number], x_start)
+        for well_net, column, names in wells:
+            well_start = row.cursor if not rows and not row.wells else None
+            if row.wells:
+                well_start = row.cursor + 2 * WELL + WELL_GAP
+            if column is not None and column < len(columns):
+                well_start = max(well_start or x_start, columns[column] + WELL)
+            start, first_tap = well_start, None
+            for position, name in enumerate(names):
+                if name == "|":
+                    column += 1
+                    start = max(row.cursor + SPACE, columns[column] + WELL)
+                    continue
+                if name == "dummy":
+                    neighbour = names[position + 1] if position == 0 else names[position - 1]
+                    count, width = fingers(mosfets[neighbour]["w"])
+                    row.place(1, width, mosfets[neighbour]["l"], well_net, well_net, well_net,
+                              well_net, start)
+                else:
+                    row.device(name, mosfets[name], well_net, start)
+                if first_tap is None:
+                    first_tap = row.taps[-1][0]
+                start = None
+            if kind == "p":
+                row.close(heights[number], well_net)
+                row.wells.append((well_net, first_tap - WELL, row.cursor + WELL))
+                if not rows:
+                    columns.append(first_tap - WELL)
+        row.check_reach()
+        rows.append(row)
+        row.bottom = base - 1.2 - TRACK_PITCH * len({s[2] for s in row.straps})
+        if number + 1 < len(FLOORPLAN):
+            base = row.bottom - 1.5 - heights[number + 1]
+    return rows
+
+
+def place_trunks(rows, channels, nets):
+    """A met3 trunk near each net that spans several rows, clear of the others."""
+    trunks = {}
+    for net in sorted(nets):
+        ys = [tracks[net] for tracks in channels if net in tracks]
+        if len(ys) < 2 and net not in nets[net]:
+            continue
+        xs = sorted(s[0] for row in rows for s in row.straps if s[2] == net)
+        centre = sum(xs) / len(xs)
+        low, high = min(ys) - 0.30, max(ys) + 0.30
+        for x in sorted(xs, key=lambda value: abs(value - centre)):
+            clear = all(abs(x - other_x) >= TRUNK_PITCH or high < other_low or low > other_high
+                        for other_x, other_low, other_high in trunks.values())
+            if clear:
+                trunks[net] = (x, low, high)
+                break
+        else:
+            raise SystemExit(f"no room for the trunk of {net}")
+    return trunks
 
 
 def draw(schematic, gds_path, wells_path):
@@ -214,43 +307,16 @@ def draw(schematic, gds_path, wells_path):
     if others:
         raise SystemExit(f"no drawing for {', '.join(others)}")
 
-    placed = [n for _, wells in FLOORPLAN for _, names in wells for n in names if n != "dummy"]
+    placed = [n for _, wells in FLOORPLAN for _, _, names in wells for n in names
+              if n not in ("dummy", "|")]
     missing = sorted(set(mosfets) - set(placed))
     unknown = sorted(set(placed) - set(mosfets))
     if missing or unknown or len(placed) != len(set(placed)):
         raise SystemExit(f"floorplan and schematic differ: missing {missing}, unknown {unknown}")
 
     drawing = Drawing()
-    nets = set(ports)
-    for d in mosfets.values():
-        nets.update(d["nodes"])
-    for d in caps:
-        nets.update(d["nodes"][:2])
-
-    # device rows, top row first
-    heights = [max([0.42] + [fingers(mosfets[n]["w"])[1] for _, names in wells for n in names
-                             if n != "dummy"]) for _, wells in FLOORPLAN]
-    rows, base = [], 0.0
-    x_start = 4.0 + TRUNK_PITCH * len(nets)
-    for number, (kind, wells) in enumerate(FLOORPLAN):
-        row = Row(drawing, kind, base, heights[number], x_start)
-        for well_net, names in wells:
-            left = row.cursor
-            for position, name in enumerate(names):
-                if name == "dummy":
-                    neighbour = mosfets[names[position + 1] if position == 0 else names[position - 1]]
-                    count, width = fingers(neighbour["w"])
-                    off = well_net if kind == "p" else "VSS"
-                    row.place(neighbour["model"], 1, width, neighbour["l"], off, off, off, well_net)
-                else:
-                    row.device(name, mosfets[name], well_net)
-            if kind == "p":
-                row.wells.append((well_net, left + 0.70 - WELL, row.cursor + WELL))
-                row.cursor += WELL + WELL_GAP + WELL - 0.70
-        rows.append(row)
-        row.bottom = base - 1.2 - TRACK_PITCH * len({s[2] for s in row.straps})
-        if number + 1 < len(FLOORPLAN):
-            base = row.bottom - 1.5 - heights[number + 1]
+    x_start = 2.0
+    rows = place_rows(drawing, mosfets, x_start)
 
     # wells and the report of each
     report = []
@@ -260,11 +326,11 @@ def draw(schematic, gds_path, wells_path):
             drawing.box("nwell", x0, y0, x1, y1)
             report.append((net, (x1 - x0) * (y1 - y0), 2 * ((x1 - x0) + (y1 - y0))))
 
-    # channels: one met2 track for each net under its row
+    # channels: one met2 track for each net under its row, in the order of first use
     channels = []
     for row in rows:
-        order = sorted({s[2] for s in row.straps}, key=lambda n: min(s[0] for s in row.straps
-                                                                       if s[2] == n))
+        order = sorted({s[2] for s in row.straps},
+                       key=lambda n: min(s[0] for s in row.straps if s[2] == n))
         top = row.base - 1.2
         tracks = {net: top - TRACK_PITCH * k for k, net in enumerate(order)}
         channels.append(tracks)
@@ -272,79 +338,87 @@ def draw(schematic, gds_path, wells_path):
             y = tracks[net]
             drawing.box("met1", x - STRAP / 2, strap_top, x + STRAP / 2, y - 0.16)
             drawing.square("via", x, y, 0.15)
-        row.right = max(s[0] for s in row.straps)
 
-    # trunks on met3 at the left for ports, the capacitor's nets and nets of several rows
-    users = {}
-    for tracks in channels:
-        for net in tracks:
-            users[net] = users.get(net, 0) + 1
-    mim_nets = {d["nodes"][0] for d in caps} | {d["nodes"][1] for d in caps}
-    trunked = sorted(n for n in nets if n in ports or n in mim_nets or users.get(n, 0) > 1)
-    trunk_x = {net: 2.0 + TRUNK_PITCH * k for k, net in enumerate(trunked)}
-    trunk_top = rows[0].base + rows[0].height + 2.0
-
+    # trunks between channels; the capacitor's nets get one even within a row
+    top_plate, bottom_plate = (caps[0]["nodes"][:2]) if caps else (None, None)
+    forced = {top_plate, bottom_plate}
+    nets = {net: (forced if net in forced else set()) for tracks in channels for net in tracks}
+    trunks = place_trunks(rows, channels, nets)
     for row, tracks in zip(rows, channels):
         for net, y in tracks.items():
             xs = [s[0] for s in row.straps if s[2] == net]
-            left = min(xs) - 0.3
-            if net in trunk_x:
-                left = trunk_x[net] - 0.20
-                drawing.square("via2", trunk_x[net], y, 0.20)
-            drawing.box("met2", left, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
-
-    for net, x in trunk_x.items():
-        ys = [tracks[net] for tracks in channels if net in tracks]
-        low = min(ys) - 0.3 if ys else trunk_top - 4.0
-        drawing.box("met3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, trunk_top)
+            if net in trunks:
+                xs.append(trunks[net][0])
+                drawing.square("via2", trunks[net][0], y, 0.20)
+            drawing.box("met2", min(xs) - 0.30, y - TRACK_WIDTH / 2, max(xs) + 0.30,
+                        y + TRACK_WIDTH / 2)
+            if net in ports and net not in trunks:
+                drawing.box("met2_pin", min(xs) - 0.30, y - TRACK_WIDTH / 2, min(xs) + 0.30,
+                            y + TRACK_WIDTH / 2)
+                drawing.label("met2_pin", net, min(xs), y)
+    for net, (x, low, high) in trunks.items():
+        drawing.box("met3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
         if net in ports:
-            drawing.box("met3_pin", x - TRUNK_WIDTH / 2, trunk_top - 1.0, x + TRUNK_WIDTH / 2,
-                        trunk_top)
-            drawing.label("met3_pin", net, x, trunk_top - 0.5)
+            drawing.box("met3_pin", x - TRUNK_WIDTH / 2, high - 0.60, x + TRUNK_WIDTH / 2, high)
+            drawing.label("met3_pin", net, x, high - 0.30)
+    unlabelled = set(ports) - set(trunks) - {n for tracks in channels for n in tracks}
+    if unlabelled:
+        raise SystemExit(f"ports with no device: {sorted(unlabelled)}")
 
     # substrate ring around the NMOS rows
-    right = max(row.right for row in rows) + 3.0
+    right = max(s[0] for row in rows for s in row.straps) + 3.0
     nmos = [row for row in rows if row.kind == "n"]
     ring = (x_start - 1.0, nmos[-1].bottom - 1.0, right, nmos[0].base + nmos[0].height + 1.2)
     ring_tap(drawing, ring)
 
-    # capacitor array above the rows: met3 bottom plate, capm top plates reached on met4
     if caps:
-        top_plate, bottom_plate = caps[0]["nodes"][:2]
-        sizes = {(d["w"], d["l"]) for d in caps}
-        if len(sizes) != 1 or any(d["nodes"][:2] != [top_plate, bottom_plate] for d in caps):
-            raise SystemExit("capacitor units differ in size or nets")
-        side_x, side_y = sizes.pop()
-        columns = math.ceil(len(caps) / 2)
-        x0 = x_start
-        y0 = trunk_top + 3.0
-        for k in range(len(caps)):
-            cx = x0 + (k % columns) * (side_x + MIM_GAP)
-            cy = y0 + (k // columns) * (side_y + MIM_GAP)
-            drawing.box("capm", cx, cy, cx + side_x, cy + side_y)
-            steps_x = int((side_x - 1.0) / 2.0)
-            steps_y = int((side_y - 1.0) / 2.0)
-            for i in range(steps_x + 1):
-                for j in range(steps_y + 1):
-                    drawing.square("via3", cx + 0.6 + i * (side_x - 1.2) / steps_x,
-                                   cy + 0.6 + j * (side_y - 1.2) / steps_y, 0.2)
-        x1 = x0 + columns * (side_x + MIM_GAP) - MIM_GAP
-        y1 = y0 + 2 * (side_y + MIM_GAP) - MIM_GAP
-        plate_left = min(trunk_x[bottom_plate], trunk_x[top_plate]) - 1.0
-        drawing.box("met3", plate_left, y0 - 1.0, x1 + 1.0, y1 + 1.0)
-        drawing.box("met3", trunk_x[bottom_plate] - TRUNK_WIDTH / 2, trunk_top - 0.5,
-                    trunk_x[bottom_plate] + TRUNK_WIDTH / 2, y0)
-        drawing.box("met4", x0, y0, x1, y1)
-        xv = trunk_x[top_plate]
-        drawing.square("via3", xv, trunk_top - 0.3, 0.2)
-        drawing.box("met4", xv - 0.3, trunk_top - 0.7, xv + 0.3, y0 + 3.0)
-        drawing.box("met4", xv - 0.3, y0 + 2.0, x0 + 1.0, y0 + 3.0)
+        draw_capacitor(drawing, caps, trunks, x_start, rows[0].base + rows[0].height + 3.0)
 
     drawing.layout.write(gds_path)
     with open(wells_path, "w") as out:
         out.write("# net area_um2 edge_um\n")
         for net, area, edge in report:
             out.write(f"{net} {area:.3f} {edge:.3f}\n")
+
+
+def draw_capacitor(drawing, caps, trunks, x0, y0):
+    """MIM units in two rows over one met3 bottom plate, top plates joined by met4 straps."""
+    top_plate, bottom_plate = caps[0]["nodes"][:2]
+    sizes = {(d["w"], d["l"]) for d in caps}
+    if len(sizes) != 1 or any(d["nodes"][:2] != [top_plate, bottom_plate] for d in caps):
+        raise SystemExit("capacitor units differ in size or nets")
+    side_x, side_y = sizes.pop()
+    columns = math.ceil(len(caps) / 2)
+    pitch_x, pitch_y = side_x + MIM_GAP, side_y + MIM_GAP
+    x1 = x0 + columns * pitch_x - MIM_GAP
+    y1 = y0 + 2 * pitch_y - MIM_GAP
+    for k in range(len(caps)):
+        cx = x0 + (k % columns) * pitch_x
+        cy = y0 + (k // columns) * pitch_y
+        drawing.box("capm", cx, cy, cx + side_x, cy + side_y)
+        for offset in range(1, int(side_x / 2.0)):
+            drawing.square("via3", cx + 2.0 * offset, cy + side_y / 2, 0.20)
+        for offset in range(1, int(side_y / 2.0)):
+            if abs(2.0 * offset - side_y / 2) > 0.6:
+                drawing.square("via3", cx + side_x / 2, cy + 2.0 * offset, 0.20)
+
+    # met4 only over the via rows: Magic counts met4 over capm as coupling to the bottom plate
+    for j in range(2):
+        y = y0 + j * pitch_y + side_y / 2
+        drawing.box("met4", x0 + 1.0, y - MIM_STRAP / 2, x1 - 1.0, y + MIM_STRAP / 2)
+    for i in range(columns):
+        x = x0 + i * pitch_x + side_x / 2
+        drawing.box("met4", x - MIM_STRAP / 2, y0 + 1.0, x + MIM_STRAP / 2, y1 - 1.0)
+
+    plate_x, plate_low, _ = trunks[bottom_plate]
+    link_x, link_low, link_high = trunks[top_plate]
+    if not (x0 < plate_x < x1 and x0 + 1.0 < link_x < x1 - 1.0):
+        raise SystemExit("the capacitor's trunks lie outside its array")
+    drawing.box("met3", x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0)
+    drawing.box("met3", plate_x - TRUNK_WIDTH / 2, plate_low, plate_x + TRUNK_WIDTH / 2, y0)
+    drawing.square("via3", link_x, link_high - 0.20, 0.20)
+    drawing.box("met4", link_x - MIM_STRAP / 2, link_high - 0.50, link_x + MIM_STRAP / 2,
+                y0 + side_y / 2)
 
 
 def ring_tap(drawing, box):
