@@ -132,3 +132,46 @@ Overshoot read from noise
 Figures printed twice
    A ``meas`` result and an ``echo`` under the same name both printed. Fix: measurement vectors have
    their own names.
+
+Layout
+------
+
+Figures in this section are from ``signoff run signoff/pohsi_integrator.toml`` and ``signoff sim
+signoff/pohsi_integrator.toml integrator_tails --corner C`` on the drawn integrator.
+
+Wire loads refused
+   The layout script stopped on ``cw1``, because LVS refuses ideal elements and the script draws kit
+   devices only. Fix: the estimated wire loads are gone from ``ip/pohsi_integrator.sp``, and the
+   extraction gives the real ones.
+
+Implants 0.05 um apart
+   When the gate contacts moved under the first gate and the strips closed up to 0.30 um of active
+   spacing, KLayout found 18 psdm.1 spacing errors. Each strip's implant enclosed its active by
+   0.125 um, so neighbouring implants ended 0.05 um apart. Fix: implants extend half the spacing on
+   both sides and meet, n+ against p+ at a tap.
+
+Top plate seen as 0.8 pF of coupling
+   With one met4 plane over the whole MIM array, Magic extracted 802 fF from vcap to VREF, about 5% of
+   the integrating capacitor, because it counts met4 over the bottom plate even where capm lies
+   between them. Fix: met4 only on two horizontal and five vertical straps over the via3 rows, which
+   leaves 116 fF.
+
+Well edges added twice
+   Once ``extracted`` was set in the configuration, ``signoff extract`` wrote the project's own
+   netlist back to ``build/extracted/pohsi_integrator.spice``, and the well script read its own
+   output and added every well's edge a second time. Fix: ``make extracted`` runs the extraction
+   with ``-D wells=``, which gives Magic's netlist in ``build/extracted/magic/``, and the well script
+   reads only that.
+
+Tail loops ring on the drawn cell (open)
+   integrator_loops reads 36.2% at tt, 36.5% at slow and 36.2% at fast, against 25%. The schematic
+   without wire loads reads 12.9% at tt and 13.7% at fast. Loops 6 and 7 (the X step seen at gau
+   and gal) are the worst, then loop 5 at 21.9% at tt. Cause: the source nodes of the dividers carry
+   their wells. A divider's well is 104 um2 with 49 um of edge, which is 12.5 fF of area and 28.8 fF
+   of edge, so sau and sal carry 56 and 66 fF where the schematic had 5 fF. With every capacitor on
+   the five source nodes removed from the extracted netlist, the tt figure falls to 15.4%. Closing
+   the wells up (one tap at each end of a divider's well, gate contacts under the first gate,
+   0.20 um of well enclosure) took the divider's well from 153 to 104 um2 and the figure from 39.8
+   to 36.2%. The loops must be recompensated for these loads. At fast, the operating point at
+   dphase = 15 also failed on the extracted netlist (tail_failed_checks = 1) and not on the
+   schematic.

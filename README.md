@@ -85,8 +85,10 @@ items in `signoff/pending` are not done yet; `make check` prints that list at th
 | `bench/` | whole-filter testbenches (ac, noise, thd, function, startup, step, supply, headroom) |
 | `bench/blocks/` | block testbenches, each loading its block with the next stage |
 | `signoff/` | the sign-off configuration, the locked limits (`pohsi.limits.toml`, never edited) and the pending list |
+| `layout/` | the drawn integrator's klayout.db script (`make layout`) and its picture (`make layout-png`, `doc/pohsi_integrator.png`) |
 | `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
-| `tests/` | tests of the measurements, with inputs in `tests/cases/` |
+| `tools/wells.py` | adds each n-well's edge capacitance to Magic's netlist of the drawn integrator (`make extracted`) |
+| `tests/` | tests of the measurements and the well script, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table and design failures |
 
 The benches drive IN and IBIAS through 1 TOhm in parallel with 1 pF, the output of a cascoded
