@@ -1,8 +1,4 @@
-"""Draws the pohsi Sinh integrator cell from ip/pohsi_integrator.sp with klayout.db.
-
-Every size comes from the schematic when the script runs, so a resized device needs only a rerun.
-Usage: $PYTHON_EXE layout/pohsi_integrator.py SCHEMATIC OUT.gds WELLS.txt
-"""
+"""Draws the pohsi Sinh integrator with klayout.db, every size read from its schematic."""
 
 import math
 import re
@@ -50,7 +46,7 @@ END = 0.30            # diffusion past the outer gates
 GAP = 0.30            # gate to gate, one contact column
 BAR = (-0.50, -0.20)  # gate bar below the diffusion
 PAD_Y = -0.65         # gate contact, under the first gate
-TAP_X = (-0.71, -0.30)
+TAP_X = (-0.71, -0.30)  # tap ahead of a strip
 SPACE = 0.30          # active to active, implants meet half way
 IMPLANT = 0.125
 WELL = 0.20
@@ -244,12 +240,11 @@ def place_rows(drawing, mosfets, x_start):
     for number, (kind, wells) in enumerate(FLOORPLAN):
         row = Row(drawing, kind, base, heights[number], x_start)
         for well_net, column, names in wells:
-            well_start = row.cursor if not rows and not row.wells else None
-            if row.wells:
-                well_start = row.cursor + 2 * WELL + WELL_GAP
-            if column is not None and column < len(columns):
-                well_start = max(well_start or x_start, columns[column] + WELL)
-            start, first_tap = well_start, None
+            start, first_tap = None, None
+            if kind == "p":
+                start = row.cursor + 2 * WELL + WELL_GAP if row.wells else x_start
+                if rows:
+                    start = max(start, columns[column] + WELL)
             for position, name in enumerate(names):
                 if name == "|":
                     column += 1
@@ -257,7 +252,7 @@ def place_rows(drawing, mosfets, x_start):
                     continue
                 if name == "dummy":
                     neighbour = names[position + 1] if position == 0 else names[position - 1]
-                    count, width = fingers(mosfets[neighbour]["w"])
+                    width = fingers(mosfets[neighbour]["w"])[1]
                     row.place(1, width, mosfets[neighbour]["l"], well_net, well_net, well_net,
                               well_net, start)
                 else:
@@ -374,6 +369,8 @@ def draw(schematic, gds_path, wells_path):
     if caps:
         draw_capacitor(drawing, caps, trunks, x_start, rows[0].base + rows[0].height + 3.0)
 
+    outline = drawing.top.dbbox()
+    drawing.box("boundary", outline.left, outline.bottom, outline.right, outline.top)
     drawing.layout.write(gds_path)
     with open(wells_path, "w") as out:
         out.write("# net area_um2 edge_um\n")
