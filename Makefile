@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 GDS := build/gds/pohsi_integrator.gds
 WELLS := build/gds/pohsi_integrator_wells.txt
 
-.PHONY: sim check test signoff headroom blocks pending layout extracted layout-png
+.PHONY: sim check test signoff headroom blocks pending layout extracted layout-png mismatch
 
 # main job: ac and thd at the typical corner
 sim:
@@ -50,3 +50,15 @@ extracted: layout
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/pohsi_integrator.png
+
+# 200 mismatch samples of the ac bench at slow and at its hot crossing, where f3db is lowest
+MISMATCH_SAMPLES ?= 200
+mismatch:
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch/slow
+	$(PYTHON) tools/mismatch.py build/mismatch/slow/spec/ac --samples $(MISMATCH_SAMPLES) \
+		| tee build/mismatch/slow.txt
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --at temp=70 --samples $(MISMATCH_SAMPLES) -j 4 \
+		--out build/mismatch/slow_70
+	$(PYTHON) tools/mismatch.py build/mismatch/slow_70/spec/ac --samples $(MISMATCH_SAMPLES) \
+		| tee build/mismatch/slow_70.txt

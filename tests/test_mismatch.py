@@ -1,0 +1,63 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import mismatch  # noqa: E402
+
+
+def make_run(tmp_path, samples, corner="slow"):
+    for index, (gain, f3db) in enumerate(samples, 1):
+        folder = tmp_path / f"{corner}_sample_{index}"
+        folder.mkdir()
+        (folder / "run.log").write_text(f"noise line\ngain_db = {gain}\nf3db_hz = {f3db}\n")
+    return str(tmp_path)
+
+
+def test_known_answer(tmp_path):
+    folder = make_run(tmp_path, [(0.0, 100.0), (0.0, 120.0), (0.0, 140.0), (0.0, 160.0)])
+    figures = mismatch.summary(mismatch.read_run(folder, 4))
+    assert figures["met"] == 3
+    assert figures["f3db_mean_hz"] == pytest.approx(130.0)
+    assert figures["f3db_sigma_hz"] == pytest.approx(math.sqrt(2000 / 3))
+    assert figures["worst_sample"] == 1
+    assert figures["worst_f3db_hz"] == 100.0
+
+
+def test_worst_in_both_orders():
+    near_gain = (-0.95, 150.0)
+    near_corner = (0.0, 112.0)
+    one = mismatch.summary([near_gain, near_corner])
+    two = mismatch.summary([near_corner, near_gain])
+    assert (one["worst_sample"], one["worst_f3db_hz"]) == (2, 112.0)
+    assert (two["worst_sample"], two["worst_f3db_hz"]) == (1, 112.0)
+
+
+def test_gain_outside_fails_the_sample():
+    assert not mismatch.meets(-1.2, 150.0)
+    assert not mismatch.meets(1.2, 150.0)
+    assert mismatch.meets(0.9, 199.0)
+
+
+def test_missing_sample_fails(tmp_path):
+    folder = make_run(tmp_path, [(0.0, 150.0), (0.0, 151.0)])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_run(folder, 3)
+
+
+def test_garbled_figure_fails(tmp_path):
+    folder = make_run(tmp_path, [(0.0, 150.0), (0.0, "nan")])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_run(folder, 2)
+    (tmp_path / "slow_sample_2" / "run.log").write_text("gain_db = 0.1\nf3db_hz = \n")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_run(folder, 2)
+
+
+def test_missing_figure_fails_on_the_command_line(tmp_path, capsys):
+    folder = make_run(tmp_path, [(0.0, 150.0), (0.0, 151.0)])
+    (tmp_path / "slow_sample_1" / "run.log").write_text("gain_db = 0.1\n")
+    assert mismatch.main([folder, "--samples", "2"]) == 1
+    assert "no f3db_hz" in capsys.readouterr().err
