@@ -57,8 +57,10 @@ mismatch:
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch/slow
 	$(PYTHON) tools/mismatch.py build/mismatch/slow/spec/ac --samples $(MISMATCH_SAMPLES) \
-		| tee build/mismatch/slow.txt
+		> build/mismatch/slow.txt
+	cat build/mismatch/slow.txt
 	$(SIGNOFF) sim $(CONFIG) ac --corner slow --at temp=70 --samples $(MISMATCH_SAMPLES) -j 4 \
 		--out build/mismatch/slow_70
 	$(PYTHON) tools/mismatch.py build/mismatch/slow_70/spec/ac --samples $(MISMATCH_SAMPLES) \
-		| tee build/mismatch/slow_70.txt
+		> build/mismatch/slow_70.txt
+	cat build/mismatch/slow_70.txt
