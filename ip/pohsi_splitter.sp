@@ -11,10 +11,13 @@ xshift1 VSS d2 g1 g1 sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=
 xbias1 g1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.2 nA shifter bias
 
 * lower phase mirror
-xcasl nl2 nl2 nl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ same as sinkcl, lifts the p1c drain towards IN
-xdiodel nl nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 40 um2 for matching
-xsinkl kl nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 40 um2 for matching
-xsinkcl OL nl2 kl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ same as casl, so the copy drains sit at nl
+* Self-cascodes: each copy is a 40 um2 device under a wide cascode on the same gate. The pair acts
+* as one long device whose bottom sits about 0.06 V above VSS, so the copies still hold at the X
+* level of slow (0.19 V at the m = 30 peaks) and stay flat against their drain voltage.
+xcasl nl2 nl2 nl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ top of the diode, 25 times the bottom's W/L
+xdiodel nl nl2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um2 for matching
+xsinkl kl nl2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um2 for matching
+xsinkcl OL nl2 kl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as casl
 
 * upper loop, u_U
 xtail2 s2 g2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ up to 16 nA at low VSG, small gate for the loop speed
@@ -24,13 +27,13 @@ xforce3 d3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=10 as=12.76 ad=12.76 ps=88.
 xshift2 VSS d3 g2 g2 sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ low VSG for sink headroom
 xbias2 g2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.2 nA shifter bias
 
-* upper phase mirror
-xcasu tu tu nu VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ wide, keeps tu low under s2
-xdiodeu nu nu VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 40 um2 for matching
-xsinkcu OU tu ku VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ same as casu, so the copy drains sit at nu
-xsinku ku nu VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 40 um2 for matching
-xfeedbackc IN tu kf VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ same as casu, so the copy drains sit at nu
-xfeedback kf nu VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 40 um2 for matching
+* upper phase mirror, self-cascodes as the lower one
+xcasu tu tu nu VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as casl
+xdiodeu nu tu VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um2 for matching
+xsinkcu OU tu ku VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as casl
+xsinku ku tu VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um2 for matching
+xfeedbackc IN tu kf VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as casl
+xfeedback kf tu VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um2 for matching
 
 * loop compensation
 * At each peak one tail carries the signal inside the IN loop, so the IN loop must cross over well

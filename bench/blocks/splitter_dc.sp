@@ -51,6 +51,14 @@ let elo = err[0]
 let ehi = err[30]
 let g15 = 100 * vecmax(abs(gm))
 
+* copy error at the m = 30 peaks, in % of the input, worst of the two signs
+let copylo = abs(uu[0] - ul[0] - iinto[0]) / abs(iinto[0]) * 100
+let copyhi = abs(uu[30] - ul[30] - iinto[30]) / abs(iinto[30]) * 100
+let copy = copylo
+if copyhi > copy
+  let copy = copyhi
+end
+
 * rest point, sample 15 is IIN = 0
 let rest = 15
 let uurest = uu[rest] / 1n
@@ -87,6 +95,9 @@ echo "splitter_err5_pct = $&e5"
 echo "splitter_err15_pct = $&e15"
 echo "splitter_err_m15_pct = $&elo"
 echo "splitter_err_p15_pct = $&ehi"
+echo "splitter_copy_err_m15_pct = $&copylo"
+echo "splitter_copy_err_p15_pct = $&copyhi"
+echo "splitter_copy_err_pct = $&copy"
 echo "splitter_gm_err5_pct = $&g5"
 echo "splitter_gm_err15_pct = $&g15"
 echo "splitter_uu_rest_na = $&uurest"
