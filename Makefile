@@ -6,7 +6,7 @@ BLOCK_BENCHES := bias_op bias_vref splitter_dc splitter_step splitter_ac integra
 	integrator_tails integrator_headroom output_dc
 PYTHON ?= python3
 
-.PHONY: sim check test signoff headroom blocks pending
+.PHONY: sim check test signoff headroom blocks pending crossings
 
 # main job: ac and thd at the typical corner
 sim:
@@ -34,3 +34,39 @@ headroom:
 blocks:
 	for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# crossed corners, outside CI
+# Each entry is name/configuration/corner/settings, with + between settings. The locked processes
+# at another supply or temperature run on the locked corners, the others on pohsi_crossings.
+CROSSINGS := \
+	ss_low_hot/pohsi/slow/temp=70 \
+	ff_low_cold/pohsi/fast/vdd=1.62+temp=0 \
+	ff_low_hot/pohsi/fast/vdd=1.62 \
+	ss_low_cold_cap_low/pohsi_crossings/ss_low_cold_cap_low/- \
+	ff_high_hot_cap_high/pohsi_crossings/ff_high_hot_cap_high/- \
+	sf_low_cold/pohsi_crossings/sf_low_cold/- \
+	sf_high_hot/pohsi_crossings/sf_high_hot/- \
+	fs_low_cold/pohsi_crossings/fs_low_cold/- \
+	fs_high_hot/pohsi_crossings/fs_high_hot/- \
+	tt_low_cold/pohsi_crossings/tt_low_cold/- \
+	tt_high_hot/pohsi_crossings/tt_high_hot/-
+CROSSING_BENCHES := ac thd/mi=10 thd/mi=30 step startup headroom bias_op bias_vref splitter_dc \
+	splitter_step integrator_tails integrator_headroom
+CROSSING_JOBS ?= 4
+
+define CROSSING_JOB
+IFS=/; set -- $$1; unset IFS; \
+label=$$5$$(echo "$${6:+_$$6}" | tr -d =); settings=""; \
+for setting in $$(echo "$$4+$${6:--}" | tr + " "); do \
+	[ "$$setting" = - ] || settings="$$settings --at $$setting"; done; \
+$(SIGNOFF) sim signoff/$$2.toml $$5 --corner $$3 $$settings --samples 0 -j 1 \
+	--out build/crossings/runs/$$1__$$label > build/crossings/logs/$$1__$$label.log 2>&1; true
+endef
+export CROSSING_JOB
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings/logs
+	@for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo $$crossing/$$bench; done; done | xargs -P $(CROSSING_JOBS) -n 1 sh -c "$$CROSSING_JOB" job
+	$(PYTHON) tools/crossings.py build/crossings/logs --out build/crossings/table
