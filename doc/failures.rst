@@ -99,6 +99,18 @@ Splitter tail read 30% at rest
    worst, and a direct step on the upper tail at rest reads 22 to 25%, a two-time-constant settle
    that leaves little margin to the 25% row.
 
+Upper tail step undone by the IN loop
+   A direct step of 52 pA on the upper forced drain at rest reads 24.9% at fast and 26.2% at sf,
+   1.98 V, 70 C. The tail loop itself settles in about 12 us with no ringing. The reading comes
+   from IN's loop afterwards: the step raises s2 by about 2 mV, which raises u_U through P4, and
+   IN's loop then lowers IN by about 1 mV over some 200 us until u_U and u_L agree again. That
+   hands part of the tail's step back, and the share grows with u_U over the forced current of P3.
+   Feed-forward capacitors from IN to the upper forced drain (12 um square) and to the upper tail
+   gate (6 um square) cut the rest step to 16.9% and 21.8% at fast, but the output rang by 365% and
+   51% at the +15 nA peak, where that tail carries the signal inside IN's loop. Both were removed.
+   P4 was trimmed from 4/1 to 3.8/1 to recentre the phases on the self-cascode mirrors (24.9% at
+   fast, 21.6% at slow). The row is met without the margin we want, which is on the pending list.
+
 Splitter rang at the +15 nA peak
    The output current rang 22 to 27% at the positive peak. Cause: there the upper tail carries the
    signal inside IN's loop, and it was slower than IN's crossover near 29 kHz. Fix: a 10/0.5 upper
@@ -106,9 +118,21 @@ Splitter rang at the +15 nA peak
 
 Splitter copy errors
    u_U - u_L erred by 5 to 8% of the signal at 15 nA. Cause: nfet_01v8 copies gain 6 to 9% between
-   0.4 and 1.1 V of drain voltage, even at L = 20. Fix: cascoded phase mirrors. The u_L mirror's input is
-   a stacked diode pair, which also lifts P1c's drain towards IN. At slow the integrators' X nodes
-   sit too low for these cascodes, which is on the pending list.
+   0.4 and 1.1 V of drain voltage, even at L = 20. Fix: cascoded phase mirrors (next entry for the
+   form they have now).
+
+Splitter sinks starved by the X nodes at slow
+   The cascoded sinks into integrator 1's XU and XL had their cascode gates on a stacked diode, so
+   the copy drains sat at one NMOS VGS (0.19 to 0.40 V) and the cascodes needed about 0.25 V more.
+   At slow the X nodes sit at 0.275 V at rest and 0.192 V at the m = 30 peaks, so the cascodes went
+   into triode. u_U - u_L erred by 6.1% of a 15 nA input (splitter_dc at slow), and the new X-node
+   sink windows of the headroom bench read -0.120 V. Fix: every phase mirror is a self-cascode, a
+   40 um2 copy (5/8) under a 20/1 device on the same gate. The pair acts as one long device and
+   needs no bias line, and its middle node sits 0.06 to 0.07 V above VSS at every current. The copy
+   error is now 0.65% at slow, 0.20% at tt and 0.76% at fast, and the sink windows read +0.005 V at
+   slow. The remaining error is mostly the P1 and P1c pair, whose drains sit at IN and at the mirror
+   input. A bottom device of 4/10 gave 0.53% at slow but put the middle node at 0.080 V, under the
+   0.12 V that the window asks of the cascode.
 
 Splitter rest phases at 0.64 nA
    Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4
