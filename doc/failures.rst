@@ -132,7 +132,10 @@ Splitter sinks starved by the X nodes at slow
    error is now 0.65% at slow, 0.20% at tt and 0.76% at fast, and the sink windows read +0.005 V at
    slow. The remaining error is mostly the P1 and P1c pair, whose drains sit at IN and at the mirror
    input. A bottom device of 4/10 gave 0.53% at slow but put the middle node at 0.080 V, under the
-   0.12 V that the window asks of the cascode.
+   0.12 V that the window asks of the cascode. Note that this window is stricter than the pair
+   needs. With its drain held at a fixed voltage and +15 nA in, the upper copy loses 0.36% at
+   0.2 V, 0.82% at 0.12 V and 2.9% at 0.08 V against its current at 0.5 V (slow, and within 0.02%
+   of that at sf, 1.62 V, 0 C).
 
 Splitter rest phases at 0.64 nA
    Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4

@@ -23,8 +23,9 @@ def test_reads_figures_and_misses(tmp_path):
     full_set(tmp_path, "sf_high_hot", {"ac.f3db_hz": 177.3, "splitter_step.splitter_overshoot_pct": 26.1})
     with open(tmp_path / "sf_high_hot__splitter_step.log", "a") as handle:
         handle.write("row splitter_loops, missed on the schematic: 26.1 % (at most 25) at sf_high_hot\n")
-    rows, columns, problems, misses = crossings.collect(str(tmp_path))
+    rows, columns, problems, misses, typical = crossings.collect(str(tmp_path))
     assert problems == []
+    assert typical == []
     assert rows["sf_high_hot"]["ac.f3db_hz"] == pytest.approx(177.3)
     assert rows["sf_high_hot"]["splitter_step.splitter_overshoot_pct"] == pytest.approx(26.1)
     assert rows["sf_high_hot"]["ac.gain_db"] == pytest.approx(1.0)
@@ -55,7 +56,7 @@ def test_missing_run_fails(tmp_path):
 def test_missing_figure_fails(tmp_path):
     full_set(tmp_path, "tt_low_cold")
     (tmp_path / "tt_low_cold__headroom.log").write_text("headroom tt_low_cold: vref=0.6\n")
-    _, _, problems, _ = crossings.collect(str(tmp_path))
+    _, _, problems, _, _ = crossings.collect(str(tmp_path))
     assert any("no margin_v" in text for text in problems)
 
 
@@ -72,3 +73,14 @@ def test_garbled_figure_fails():
 
 def test_empty_folder_fails(tmp_path):
     assert crossings.main([str(tmp_path), "--out", str(tmp_path / "table")]) == 1
+
+
+def test_typical_rows_are_listed_apart(tmp_path):
+    full_set(tmp_path, "ff_low_cold", {"ac.f3db_hz": 177.3})
+    with open(tmp_path / "ff_low_cold__ac.log", "a") as handle:
+        handle.write("row f3db_typical, missed on the schematic: 177.3 Hz (at least 135, at most 165) at fast\n")
+        handle.write("row gain, missed on the schematic: 1.2 dB (at least -1, at most 1) at fast\n")
+    _, _, problems, misses, typical = crossings.collect(str(tmp_path))
+    assert problems == []
+    assert misses == ["ff_low_cold: gain on the schematic: 1.2 dB (at least -1, at most 1) at fast"]
+    assert typical == ["ff_low_cold: f3db_typical on the schematic: 177.3 Hz (at least 135, at most 165) at fast"]

@@ -23,6 +23,10 @@ COLUMNS = {
     "integrator_headroom": ("integrator_headroom", ["integrator_margin_v"]),
 }
 
+# Rows that the locked configuration holds at tt alone. `signoff sim --corner` judges every row at
+# the corner it is given, so their misses at a crossing are listed apart and fail nothing.
+TYPICAL_ONLY = {"f3db_typical", "function_typical", "noise", "power", "supply_shift", "thd_m30"}
+
 FIGURES = re.compile(r"^(\S+) [^:]*: (.*)$")
 PAIR = re.compile(r"^([A-Za-z_][\w.]*)=(\S+)$")
 MISSED = re.compile(r"^row (\S+), missed\b(.*)$")
@@ -55,7 +59,7 @@ def read_log(path, bench):
                     raise CrossingError(f"{path}: {pair.group(1)} is not a number")
         match = MISSED.match(line)
         if match:
-            missed.append(match.group(1) + match.group(2))
+            missed.append((match.group(1), match.group(1) + match.group(2)))
     if figures is None:
         raise CrossingError(f"{path}: no figures of {bench}")
     return figures, missed
@@ -66,6 +70,7 @@ def collect(folder):
     rows = {}
     problems = []
     misses = []
+    typical = []
     try:
         names = sorted(os.listdir(folder))
     except OSError as error:
@@ -89,7 +94,8 @@ def collect(folder):
                 row[f"{label}.{figure}"] = figures[figure]
             else:
                 problems.append(f"{name}: no {figure}")
-        misses += [f"{crossing}: {text}" for text in missed]
+        for row_name, text in missed:
+            (typical if row_name in TYPICAL_ONLY else misses).append(f"{crossing}: {text}")
     if not rows:
         raise CrossingError(f"{folder} holds no crossing logs")
     columns = [f"{label}.{figure}" for label, (_, wanted) in COLUMNS.items() for figure in wanted]
@@ -97,10 +103,10 @@ def collect(folder):
         for column in columns:
             if column not in row:
                 problems.append(f"{crossing}: {column} was not measured")
-    return rows, columns, problems, misses
+    return rows, columns, problems, misses, typical
 
 
-def write(rows, columns, misses, stem):
+def write(rows, columns, misses, typical, stem):
     with open(stem + ".csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["crossing"] + columns)
@@ -118,6 +124,10 @@ def write(rows, columns, misses, stem):
         handle.write("\nRows missed:\n\n")
         for text in misses or ["none"]:
             handle.write(f"- {text}\n")
+        if typical:
+            handle.write("\nRows of the typical corner alone, outside their corner:\n\n")
+            for text in typical:
+                handle.write(f"- {text}\n")
 
 
 def main(argv=None):
@@ -126,11 +136,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="table path without extension")
     args = parser.parse_args(argv)
     try:
-        rows, columns, problems, misses = collect(args.logs)
+        rows, columns, problems, misses, typical = collect(args.logs)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    write(rows, columns, misses, args.out)
+    write(rows, columns, misses, typical, args.out)
     for text in misses:
         print(f"missed {text}")
     for text in problems:

@@ -64,6 +64,9 @@ make sim      # main job: the ac and thd benches at the typical corner, figures 
 make check    # what CI runs: the measurement tests, then `signoff run` on every configuration
 ```
 
+`make crossings` runs the whole filter and every block bench with a row at the eleven crossed
+corners (four simulations at a time, about five minutes) and writes `build/crossings/table.md`.
+
 `make check` needs these tools:
 
 | Tool | Use |
