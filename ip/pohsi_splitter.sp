@@ -12,9 +12,9 @@ xbias1 g1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 
 * lower phase mirror
 * Self-cascodes: each copy is a 40 um2 device under a wide cascode on the same gate. The pair acts
-* as one long device whose bottom sits about 0.06 V above VSS, so the copies still hold at the X
+* as one long device whose middle node sits 0.06 to 0.07 V above VSS, so the copies hold at the X
 * level of slow (0.19 V at the m = 30 peaks) and stay flat against their drain voltage.
-xcasl nl2 nl2 nl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ top of the diode, 25 times the bottom's W/L
+xcasl nl2 nl2 nl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ top of the diode, 32 times the bottom's W/L
 xdiodel nl nl2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um2 for matching
 xsinkl kl nl2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 40 um2 for matching
 xsinkcl OL nl2 kl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as casl
