@@ -48,9 +48,13 @@ at their m = 30 peak currents, with VREF from the real bias block. It gives:
      - 0.376 to 0.902
      - 0.373 to 0.651
      - 0.783 to 1.183
+   * - X node of integrator 1 at rest and at the m = 30 peaks (V)
+     - 0.612, 0.527
+     - 0.274, 0.192
+     - 1.028, 0.936
    * - Smallest window margin (V)
-     - 0.226
-     - 0.044
+     - 0.225
+     - 0.005
      - 0.194
 
 Two stacked PMOS VSG and a sink need about 1.64 V at slow, so every loop is alternating: each loop
@@ -75,7 +79,8 @@ Findings
      - serious
      - Alternating loops with level-shifted tails everywhere; VREF = VDD - Vx
      - rows headroom_margin and integrator_margin at every corner; thd and ac at slow
-     - headroom margin 0.044 V at slow (worst); integrator margin 0.021 V at slow; THD 0.65% at slow
+     - headroom margin 0.005 V at slow (worst, the splitter's sinks into X); integrator margin
+       0.021 V at slow; THD 0.31% at slow
    * - A PMOS diode on IBIAS let the source's shunt raise I0 by 17 to 27%
      - serious
      - I0 flows into an NMOS diode (NB), 0.17 to 0.31 V above VSS; benches drive IBIAS and IN
