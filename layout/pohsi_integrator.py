@@ -33,9 +33,10 @@ FLOORPLAN = [
            ("gal", 4, ["xlsal"])]),
     ("p", [("VDD", 0, ["xtau", "xpau", "|", "xt1", "xp1", "|", "xtb", "xpb", "xpcas", "|",
                        "xt2", "xp2", "|", "xtal", "xpal"])]),
+    ("p", [("aud", 2, ["xcu"]), ("ald", 2, ["xcl"])]),
     ("n", [("VSS", None, ["dummy", "xmc0", "xmu0", "xml0", "xmu1", "xml1", "xmuc", "xmlc",
                           "xml2", "xmu2", "xml3", "xmu3", "xmc1", "dummy"])]),
-    ("n", [("VSS", None, ["xn1", "xmcc0", "xncas", "xmcc1", "xn2"])]),
+    ("n", [("VSS", None, ["xn1", "xmcc0", "xncas", "xfn", "xfs", "xmcc1", "xn2"])]),
 ]
 
 # device rules (um), see the kit's DRC decks
