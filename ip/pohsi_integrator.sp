@@ -71,6 +71,13 @@ xmcc1 vcap vcas icb1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.
 xpcas vcas PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ I0 cascode bias
 xncas vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ dense diode, one cascode VGS plus about 0.14 V
 
+* tail loop compensation
+* The drawn cell puts each divider's well on its source node (about 41 fF), which brought that pole
+* close to the tail loops' crossover (36% overshoot). A MIM on each forced node makes it dominant again.
+xcxu XU VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 150 fF, adds about 4.5 us to the X line at 1 nA
+xcxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcxu
+xcdb db VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, pair B's loop has no line to slow
+
 * integrating capacitor, 10 units of 29 um square
 xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ unit count sets the corner, bottom plate on VREF
 xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29

@@ -298,7 +298,7 @@ def place_trunks(rows, channels, nets):
 def draw(schematic, gds_path, wells_path):
     ports, devices = read_schematic(schematic)
     mosfets = {n: d for n, d in devices.items() if d["model"] in (PFET, NFET)}
-    caps = [d for d in devices.values() if d["model"] == MIM]
+    caps = {n: d for n, d in devices.items() if d["model"] == MIM}
     others = [n for n, d in devices.items() if d["model"] not in (PFET, NFET, MIM)]
     if others:
         raise SystemExit(f"no drawing for {', '.join(others)}")
@@ -309,6 +309,14 @@ def draw(schematic, gds_path, wells_path):
     unknown = sorted(set(placed) - set(mosfets))
     if missing or unknown or len(placed) != len(set(placed)):
         raise SystemExit(f"floorplan and schematic differ: missing {missing}, unknown {unknown}")
+
+    # the largest group of equal units is the integrating capacitor, the rest are compensation
+    groups = {}
+    for name, d in caps.items():
+        groups.setdefault((tuple(d["nodes"][:2]), d["w"], d["l"]), []).append(name)
+    array = max(groups.values(), key=len) if groups else []
+    compensation = [caps[n] for n in sorted(caps) if n not in array]
+    caps = [caps[n] for n in array]
 
     drawing = Drawing()
     x_start = 2.0
@@ -340,9 +348,10 @@ def draw(schematic, gds_path, wells_path):
     forced = {top_plate, bottom_plate}
     nets = {net: (forced if net in forced else set()) for tracks in channels for net in tracks}
     trunks = place_trunks(rows, channels, nets)
-    for row, tracks in zip(rows, channels):
+    reach = draw_compensation(drawing, compensation, rows, channels, trunks)
+    for number, (row, tracks) in enumerate(zip(rows, channels)):
         for net, y in tracks.items():
-            xs = [s[0] for s in row.straps if s[2] == net]
+            xs = [s[0] for s in row.straps if s[2] == net] + reach.get((number, net), [])
             if net in trunks:
                 xs.append(trunks[net][0])
                 drawing.square("via2", trunks[net][0], y, 0.20)
@@ -417,6 +426,58 @@ def draw_capacitor(drawing, caps, trunks, x0, y0):
     drawing.square("via3", link_x, link_high - 0.20, 0.20)
     drawing.box("met4", link_x - MIM_STRAP / 2, link_high - 0.50, link_x + MIM_STRAP / 2,
                 y0 + side_y / 2)
+
+
+def draw_compensation(drawing, caps, rows, channels, trunks):
+    """Small MIMs in a row beside the first channel that holds all their nets.
+
+    Each bottom plate joins one met3 plate, which drops to its net's track. Each top plate reaches
+    its own track through met4 and a met3 pad below the plate. Returns the x of every drop, by
+    (row, net), so that the tracks are drawn out to it.
+    """
+    if not caps:
+        return {}
+    nets = {net for d in caps for net in d["nodes"][:2]}
+    bottoms = {d["nodes"][1] for d in caps}
+    if len(bottoms) != 1:
+        raise SystemExit("compensation capacitors need one common bottom plate net")
+    number = next((k for k, tracks in enumerate(channels) if nets <= set(tracks)), None)
+    if number is None:
+        raise SystemExit(f"no channel holds all of {sorted(nets)}")
+    row, tracks = rows[number], channels[number]
+
+    # clear of every trunk and of the device rows, above the channel
+    x0 = max([t[0] for t in trunks.values()] + [r.cursor for r in rows if r.kind == "p"]) + 3.0
+    y0 = row.base + 1.3
+    plate = 0.5
+    reach = {}
+    cx = x0 + plate
+    for d in caps:
+        side_x, side_y = d["w"], d["l"]
+        drawing.box("capm", cx, y0, cx + side_x, y0 + side_y)
+        x = cx + side_x / 2
+        count = int(side_y - 2.0) + 1
+        for k in range(count):
+            drawing.square("via3", x, y0 + 1.0 + k, 0.20)
+        y = tracks[d["nodes"][0]]
+        drawing.box("met4", x - MIM_STRAP / 2, y - 0.30, x + MIM_STRAP / 2,
+                    y0 + 1.0 + count - 1 + 0.30)
+        drawing.square("met3", x, y, 0.50)
+        drawing.square("via3", x, y, 0.20)
+        drawing.square("via2", x, y, 0.20)
+        reach.setdefault((number, d["nodes"][0]), []).append(x)
+        cx += side_x + MIM_GAP
+    x1 = cx - MIM_GAP + plate
+    y1 = y0 + max(d["l"] for d in caps) + plate
+    drawing.box("met3", x0, y0 - plate, x1, y1)
+
+    # bottom plate drop at the left edge, away from the pads
+    bottom = bottoms.pop()
+    x, y = x0 + 0.25, tracks[bottom]
+    drawing.box("met3", x - 0.25, y - 0.25, x + 0.25, y0 - plate)
+    drawing.square("via2", x, y, 0.20)
+    reach.setdefault((number, bottom), []).append(x)
+    return reach
 
 
 def ring_tap(drawing, box):
