@@ -117,6 +117,13 @@ Pair-A tail loops overshot 17 to 18%
    Cause: with 40/0.5 tails the tail's drain junction and gate capacitance came close to the forced
    drain's, which should be the dominant pole. Fix: 20/0.5 tails.
 
+Tail loops slowed by the divider wells
+   On the drawn cell each divider's source node carries its own well (about 41 fF against 5 fF of
+   estimated wire), which moved the source-node pole of every A and B tail loop close to the
+   crossover and gave 36% overshoot. Fix: the forced node is made dominant again with MIM
+   capacitors on XU, XL (about 150 fF each) and db (about 100 fF). The attempts and figures are
+   under "Tail loops rang on the drawn cell" in the Layout section.
+
 Splitter loops oscillated
    Limit cycles at 2 to 18 kHz in the first step runs. Cause: at each peak the tail must supply the
    signal current, so both tail loops sit inside IN's loop, and the large P1 pair makes the lower
@@ -202,15 +209,45 @@ Well edges added twice
    with ``-D wells=``, which gives Magic's netlist in ``build/extracted/magic/``, and the well script
    reads only that.
 
-Tail loops ring on the drawn cell (open)
-   integrator_loops reads 36.2% at tt, 36.5% at slow and 36.2% at fast, against 25%. The schematic
-   without wire loads reads 12.9% at tt and 13.7% at fast. Loops 6 and 7 (the X step seen at gau
-   and gal) are the worst, then loop 5 at 21.9% at tt. Cause: the source nodes of the dividers carry
-   their wells. A divider's well is 104 um2 with 49 um of edge, which is 12.5 fF of area and 28.8 fF
-   of edge, so sau and sal carry 56 and 66 fF where the schematic had 5 fF. With every capacitor on
-   the five source nodes removed from the extracted netlist, the tt figure falls to 15.4%. Closing
-   the wells up (one tap at each end of a divider's well, gate contacts under the first gate,
-   0.20 um of well enclosure) took the divider's well from 153 to 104 um2 and the figure from 39.8
-   to 36.2%. The loops must be recompensated for these loads. At fast, the operating point at
-   dphase = 15 also failed on the extracted netlist (tail_failed_checks = 1) and not on the
-   schematic.
+Tail loops rang on the drawn cell
+   integrator_loops read 36.2% at tt, 36.5% at slow and 36.2% at fast, against 25%. The schematic
+   without wire loads read 12.9% at tt and 13.7% at fast. Loops 6 and 7 (the X step seen at gau
+   and gal) were the worst, then loop 5 at 21.9% at tt. Cause: the source nodes of the dividers
+   carry their wells. A divider's well is 104 um2 with 49 um of edge, which is 12.5 fF of area and
+   28.8 fF of edge, so sau and sal carry 56 and 66 fF where the schematic had 5 fF. With every
+   capacitor on the five source nodes removed from the extracted netlist, the tt figure falls to
+   15.4%. With the matched cascodes and the follower drawn as well, the cell read 35.1 / 35.3 /
+   35.1% (tt / slow / fast). Four attempts:
+
+   1. Closing the wells up (one tap at each end of a divider's well, gate contacts under the first
+      gate, 0.20 um of well enclosure) took the divider's well from 153 to 104 um2 and the figure
+      from 39.8 to 36.2% at tt.
+   2. A bypass across each A shifter (XU to gau, XL to gal), tried as ideal capacitors added to
+      the extracted netlist, at rest at tt. 50 fF gave 26.2% and 150 fF gave 18.3% on loops 6 and
+      7, and loops 4 and 5 stayed at 16 to 17%.
+   3. A capacitor from each X node to VSS, tried the same way. 100 fF gave 15.8% on loops 6 and 7
+      and 15.6% on loop 5, but pair B's loop 3 rose from 17.3 to 19.8%, because IO now follows a
+      slower divider. 300 fF took loops 6 and 7 to 4% and left loop 3 at 20.1%.
+   4. MIM capacitors of 8.5 um square (about 150 fF) on XU and XL, and of 7 um square (about
+      100 fF) on db, each to VSS. This is the fix. The worst loop is now loop 1 (E-cell L at the
+      m = 30 peak) or loop 5, which the new capacitors do not slow. On the drawn cell
+      integrator_loops reads 15.0 / 15.3 / 14.2% (tt / slow / fast), 14.3% at slow with
+      ``--at temp=70`` and 14.7% at fast with ``--at vdd=1.62``. On the schematic it reads 7.9 /
+      7.8 / 7.9%. The X lines pay for it: the line delay of ``integrator_ac`` rose from 58.9 to
+      64.1 us at tt and from 65.6 to 70.3 us at fast, and f3db rose from 145.6 to 146.7 Hz at tt.
+
+   The capacitors sit in a row beside the shifter wells on one met3 bottom plate on VSS, and each
+   top plate reaches its net's track in that row's channel through met4.
+
+Operating point missed at fast on the drawn cell
+   At fast the tails bench reported ``tail_failed_checks = 1``: the state read -10.6 nA at
+   dphase = 5 before the compensation and 21.6 nA at dphase = 5 with it, and the observed nodes
+   drifted by 30 to 60 mV inside the observation windows. Cause: ngspice's gmin and source
+   stepping fail on the extracted cell at fast, and its 10 us transient operating point leaves the
+   state far from the input. From there the state takes milliseconds to settle (8.5, 9.5, 12.2 and
+   13.9 nA at 0, 1, 2 and 3 ms for dphase = 15). A longer transient operating point (``optran`` up
+   to 6 ms) did not help inside the bench's loop, because the Newton solve started from the
+   previous point's solution and converged directly onto a wrong state. Fix: the bench reruns a
+   missed point once with its steps 10 ms later, keeps only the last 450 us and checks the state
+   again. After the rerun every observed step is back at about 2 mV, as at the points that need
+   no rerun.
