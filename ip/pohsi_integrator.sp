@@ -76,7 +76,7 @@ xncas vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=
 * close to the tail loops' crossover (36% overshoot). A MIM on each forced node makes it dominant again.
 xcxu XU VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 150 fF, adds about 4.5 us to the X line at 1 nA
 xcxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcxu
-xcdb db VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, pair B's loop has no line to slow
+xcdb db VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, db is on no state line
 
 * integrating capacitor, 10 units of 29 um square
 xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ unit count sets the corner, bottom plate on VREF
