@@ -21,9 +21,9 @@ xsinkcl OL nl2 kl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd
 
 * upper loop, u_U
 xtail2 s2 g2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ up to 16 nA at low VSG, small gate for the loop speed
-xp3 d3 IN s2 s2 sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ runs at 2 I_INDC, sized with p2 to centre the phases at I_INDC
+xp3 d3 IN s2 s2 sky130_fd_pr__pfet_01v8 w=17.9 l=1 as=5.191 ad=5.191 ps=36.38 pd=36.38 $ runs at 3.5 I_INDC, sized with p2 to centre the phases at I_INDC
 xp4 tu VREF s2 s2 sky130_fd_pr__pfet_01v8 w=3.8 l=1 as=1.1 ad=1.1 ps=8.18 pd=8.18 $ u_U up to 15 nA, small for the s2 pole, trimmed to centre the phases on the self-cascode mirrors
-xforce3 d3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=10 as=12.76 ad=12.76 ps=88.58 pd=88.58 $ 2 I_INDC, trimmed for the drain voltage
+xforce3 d3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=74 l=10 as=21.46 ad=21.46 ps=148.58 pd=148.58 $ 3.5 I_INDC, keeps u_U a small share of the upper tail's steps
 xshift2 VSS d3 g2 g2 sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ low VSG for sink headroom
 xbias2 g2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.2 nA shifter bias
 

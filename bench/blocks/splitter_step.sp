@@ -67,7 +67,7 @@ foreach idcval 0 0 5n -5n 15n -15n
     else
       set point = _rest2
       set idle = tail2
-      alterparam step3 = 52p
+      alterparam step3 = 87p
     end
   end
   if d > 1n
@@ -84,7 +84,7 @@ foreach idcval 0 0 5n -5n 15n -15n
     set waves = ( out tail1 )
     set idle = tail2
     let stepped = 1
-    alterparam step3 = 52p
+    alterparam step3 = 87p
   end
   if d < -10n
     set point = _m15
