@@ -169,6 +169,8 @@ Upper tail step undone by the IN loop
    corners moved in supply and temperature (``--at``). The output at the +15 nA peak reads 3.6% at
    sf, 1.98 V, 70 C. splitter_copy reads 0.18 / 0.68 / 0.73% (0.20 / 0.65 / 0.76% before), and
    the X-node sink window at slow 0.00479 V (0.00480 V before).
+   With 1.35 nA in P3 (xforce3 at 59/10, P3 at 7.2/1) the rest step read 18.7% at sf, 1.98 V,
+   70 C, so the full 1.75 nA was kept.
 
 Splitter rang at the +15 nA peak
    The output current rang 22 to 27% at the positive peak. Cause: there the upper tail carries the
