@@ -3,7 +3,7 @@
 
 * lower loop, u_L
 xtail1 s1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ up to 31 nA at low VSG, short to keep its gate small
-xp2 d2 VREF s1 s1 sky130_fd_pr__pfet_01v8 w=13.9 l=1 as=4.031 ad=4.031 ps=28.38 pd=28.38 $ sized with p3 to centre the phases at I_INDC, wide so that p3 can be small
+xp2 d2 VREF s1 s1 sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sized with p3 to centre the phases at I_INDC, small to keep s1 light
 xp1 IN IN s1 s1 sky130_fd_pr__pfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ gain-path copy pair with p1c, 120 um2
 xp1c nl2 IN s1 s1 sky130_fd_pr__pfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ gain-path copy pair with p1, 120 um2
 xforce2 d2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ I_INDC, sets the lower loop's speed at the positive peak
@@ -22,7 +22,7 @@ xsinkcl OL nl2 kl VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd
 * upper loop, u_U
 xtail2 s2 g2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ up to 16 nA at low VSG, small gate for the loop speed
 xp3 d3 IN s2 s2 sky130_fd_pr__pfet_01v8 w=9 l=1 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ runs at 3.5 I_INDC, small because its gate on s2 sets the upper tail loop's damping
-xp4 tu VREF s2 s2 sky130_fd_pr__pfet_01v8 w=3.8 l=1 as=1.1 ad=1.1 ps=8.18 pd=8.18 $ u_U up to 15 nA, small for the s2 pole, trimmed to centre the phases on the self-cascode mirrors
+xp4 tu VREF s2 s2 sky130_fd_pr__pfet_01v8 w=3.8 l=1.4 as=1.1 ad=1.1 ps=8.18 pd=8.18 $ u_U up to 15 nA, small for the s2 pole, L set with p3 to centre the phases and keep IN's level
 xforce3 d3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=74 l=10 as=21.46 ad=21.46 ps=148.58 pd=148.58 $ 3.5 I_INDC, keeps u_U a small share of the upper tail's steps
 xshift2 VSS d3 g2 g2 sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ low VSG for sink headroom
 xbias2 g2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.2 nA shifter bias
