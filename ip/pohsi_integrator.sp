@@ -55,10 +55,10 @@ xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4
 * divider drain cascodes
 * a1u would drain into Vcap and a1l into the Icap_L mirror, up to 0.7 V lower at fast, which ran the
 * L divider 1.5% hot and gave 1.2% of second harmonic. Matched cascodes on one gate line hold both
-* drains at the same voltage, gcl plus one VSG, about 0.3 V above VREF at every corner.
-xcu vcap gcl aud aud sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ own well, keeps 0.12 V over Vcap at the m = 30 peak
-xcl icl gcl ald ald sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xcu, so a1u and a1l see one drain voltage
-xfn VDD VREF gcl VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ follower, gcl one VGS under VREF, wide to keep xfs saturated at slow
+* drains at the same voltage, gcl plus one VSG, 0.3 to 0.6 V above VREF.
+xcu vcap gcl aud aud sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ own well, long for a high VSG, keeps 0.12 V over Vcap at the m = 30 peak at fs, 1.98 V, 70 C
+xcl icl gcl ald ald sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xcu, so a1u and a1l see one drain voltage
+xfn VDD VREF gcl VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ follower, gcl one VGS under VREF, wide for a low VGS at the slow NMOS corners
 xfs gcl NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit, I0/6
 
 * Icap_L mirror, low-voltage cascode
