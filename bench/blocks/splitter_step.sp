@@ -17,8 +17,11 @@ cbias nb 0 1p
 xbias VDD 0 nb vref pb io1 io2 io3 pohsi_bias
 vio3 VDD io3 0
 
-* input source, 1 TOhm || 1 pF, 5% step with 10 us edges
-iin 0 src pwl(0 {idc} 100u {idc} 110u {idc+istep})
+* input source, 1 TOhm || 1 pF, ramped to idc from rest, then a 5% step with 10 us edges
+* Newton's operating point away from rest can fail at fast on the drawn integrator, and ngspice's
+* transient fallback then leaves a wrong state, so each point is reached from the rest state.
+.param t0 = 4m
+iin 0 src pwl(0 0 0.5m 0 1.5m {idc} {t0+100u} {idc} {t0+110u} {idc+istep})
 rsrc src 0 1T
 csrc src 0 1p
 vsin src IN 0
@@ -28,10 +31,10 @@ xdut VDD 0 vref pb nb IN OU OL pohsi_splitter
 
 * direct tail steps
 * At a peak the input step hardly moves the tail that carries no signal, so that tail is stepped
-* on its own at 1.1 ms: 5% of its forced current is sunk from the forced drain. At rest each tail
+* on its own 1.1 ms after t0: 5% of its forced current is sunk from the forced drain. At rest each tail
 * is stepped this way too, in a run of its own.
-istep2 xdut.d2 0 pwl(0 0 1100u 0 1110u {step2})
-istep3 xdut.d3 0 pwl(0 0 1100u 0 1110u {step3})
+istep2 xdut.d2 0 pwl(0 0 {t0+1100u} 0 {t0+1110u} {step2})
+istep3 xdut.d3 0 pwl(0 0 {t0+1100u} 0 {t0+1110u} {step3})
 
 * integrator 1 as wired at the top level
 vsu xu1 OU 0
@@ -91,19 +94,20 @@ foreach idcval 0 0 5n -5n 15n -15n
   end
 
   reset
-  tran 0.2u 2.1m 0 1u
+  tran 0.2u 6.1m 0 1u
   let out = i(vsu) - i(vsl)
   let tail1 = -v(xdut.g1)
   let tail2 = -v(xdut.g2)
 
-  * windows, as sample masks (maxstep 1 us)
-  let early = (time ge 10u) * (time le 30u)
-  let before = (time ge 60u) * (time le 100u)
-  let after = (time gt 100u) * (time le 1.1m)
-  let final = (time ge 1.0m) * (time le 1.1m)
-  let before2 = (time ge 1.06m) * (time le 1.1m)
-  let after2 = time gt 1.1m
-  let final2 = time ge 2.0m
+  * windows after t0, as sample masks (maxstep 1 us)
+  let t = time - 4m
+  let early = (t ge 10u) * (t le 30u)
+  let before = (t ge 60u) * (t le 100u)
+  let after = (t gt 100u) * (t le 1.1m)
+  let final = (t ge 1.0m) * (t le 1.1m)
+  let before2 = (t ge 1.06m) * (t le 1.1m)
+  let after2 = t gt 1.1m
+  let final2 = t ge 2.0m
 
   * an unsettled operating point shows as drift before the step
   let instep = mean(out * final) / mean(final) - mean(out * before) / mean(before)
