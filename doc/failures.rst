@@ -224,6 +224,17 @@ Shifter bias nearly doubled
 Benches
 -------
 
+Splitter benches lost their operating point on the drawn integrator
+   With the extracted integrator in place, splitter_dc read a copy error of 95% at fast and 156%
+   at tt, 1.62 V, 0 C, and splitter_step read 999% at fast. Cause: Newton's operating point away
+   from rest failed at some input levels ("source stepping failed"), and ngspice's transient
+   fallback runs only 10 us, so it returned a half-settled state (VREF at 0.55 V, phase currents
+   of -195 nA). A slow ramp from rest through the same circuit gave the right state at every level,
+   so the circuit itself is fine. Fix: both benches reach each input level from the rest state in
+   a transient. splitter_dc walks a staircase of 1 nA levels held 2 ms each and reads the end of
+   each level, splitter_step ramps to its level over 1 ms and waits 2.5 ms before its steps. The
+   copy error reads as the dc sweep did where that converged (0.18% at tt, 0.77% at fast).
+
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
    the simulator's tolerance or the slow drift, so the overshoot readings were noise (22% false).

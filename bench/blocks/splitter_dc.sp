@@ -14,8 +14,10 @@ cbias nb 0 1p
 xbias VDD 0 nb vref pb io1 io2 io3 pohsi_bias
 vio3 VDD io3 0
 
-* input source, 1 TOhm || 1 pF
-iin 0 src dc 0
+* input source, 1 TOhm || 1 pF: from rest down to -15 nA, then a staircase of 1 nA steps held 2 ms each
+* Newton's operating point away from rest can fail at fast on the drawn integrator, and a dc sweep
+* then returns garbage at some points, so the transfer is walked in a transient instead.
+biin 0 src i = time < 4.1m ? -15n * min(1, max(0, (time - 0.5m) / 3m)) : -15n + 1n * min(30, floor((time - 4.1m) / 2m))
 rsrc src 0 1T
 csrc src 0 1p
 vsin src IN 0
@@ -35,12 +37,15 @@ xi2 VDD 0 vref pb nb io2 xu2 xl2 xl2 0 0 xu2 0 0 pohsi_integrator
 set num_threads=1
 save i(vsin) i(vsu) i(vsl) i(vsplit) v(IN) v(vref) v(OU) v(OL) v(VSPLIT)
 + v(xdut.s1) v(xdut.nl2) v(xdut.s2) v(xdut.d2) v(xdut.d3) v(xdut.tu) v(xdut.ku) v(xdut.kl) v(xdut.kf)
-dc iin -15n 15n 1n
+tran 2m 66m 0 20u
+
+* the end of each 2 ms level, -15 to 15 nA, as a sweep of 31 points
+linearize
+let iinto = i(vsin)[3,33]
 
 * copy error and geometric mean
-let iinto = i(vsin)
-let uu = i(vsu)
-let ul = i(vsl)
+let uu = i(vsu)[3,33]
+let ul = i(vsl)[3,33]
 let err = abs(uu - ul - iinto) / 0.5n * 100
 let gm = uu * ul / (0.5n * 0.5n) - 1
 let near = abs(iinto) le 5.01n
@@ -63,13 +68,13 @@ end
 let rest = 15
 let uurest = uu[rest] / 1n
 let ulrest = ul[rest] / 1n
-let vin = v(IN)
+let vin = v(IN)[3,33]
 let vinrest = vin[rest]
 let vinlo = vin[0]
 let vinhi = vin[30]
-let idd = -i(vsplit)
+let idd = -i(vsplit)[3,33]
 let iddrest = idd[rest] / 1n
-let vrefrest = v(vref)[rest]
+let vrefrest = v(vref)[rest + 3]
 
 * saturation margins over the sweep, 0.12 V (five VT) each
 let top = v(VSPLIT)
