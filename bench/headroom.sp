@@ -3,9 +3,9 @@ pohsi headroom windows
 .param i0=0.5n
 .param loop_w=10 loop_l=1
 .param tail_w=20 tail_l=0.5
-.param shift_w=40 shift_l=1
+.param shift_w=80 shift_l=0.5
 .param copy_w=4 copy_l=10
-.param shift_i=0.48n
+.param shift_i=0.22n
 
 * sources
 vdd vdd 0 {vdd}
