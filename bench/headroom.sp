@@ -3,9 +3,10 @@ pohsi headroom windows
 .param i0=0.5n
 .param loop_w=10 loop_l=1
 .param tail_w=20 tail_l=0.5
-.param shift_w=80 shift_l=0.5
+.param shift_w=80 shift_l=1
 .param copy_w=4 copy_l=10
-.param shift_i=0.22n
+.param shift_i=0.1n
+.param ecell_shift_w=40 ecell_shift_l=1 ecell_shift_i=0.48n
 
 * sources
 vdd vdd 0 {vdd}
@@ -35,9 +36,11 @@ itail_rest d4 0 1n
 xtail_peak d5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} as={tail_w*0.29} ad={tail_w*0.29} ps={2*(tail_w+0.29)} pd={2*(tail_w+0.29)}
 itail_peak d5 0 31n
 
-* level shifter
+* level shifters, divider and pair B, and E-cell
 xshift d6 d6 vdd vdd sky130_fd_pr__pfet_01v8 w={shift_w} l={shift_l} as={shift_w*0.29} ad={shift_w*0.29} ps={2*(shift_w+0.29)} pd={2*(shift_w+0.29)}
 ishift d6 0 {shift_i}
+xshift_ecell d8 d8 vdd vdd sky130_fd_pr__pfet_01v8 w={ecell_shift_w} l={ecell_shift_l} as={ecell_shift_w*0.29} ad={ecell_shift_w*0.29} ps={2*(ecell_shift_w+0.29)} pd={2*(ecell_shift_w+0.29)}
+ishift_ecell d8 0 {ecell_shift_i}
 
 * output load level
 vlevel level 0 {vload}
@@ -107,6 +110,7 @@ let loop_divider = v(vdd) - v(d3)
 let tail_rest = v(vdd) - v(d4)
 let tail_peak = v(vdd) - v(d5)
 let shift = v(vdd) - v(d6)
+let ecell_shift = v(vdd) - v(d8)
 let copy_peak = v(d7)
 let swing = loop_peak - loop_rest
 
@@ -118,7 +122,7 @@ let tail_divider = v(vdd) - vref - loop_divider - 0.12
 let sink = v(vdd) - tail_peak - shift - 0.12
 
 * forced device, its source lowest with the capacitor swung down
-let forced = vref - swing + loop_rest - v(vdd) + tail_rest + shift - 0.12
+let forced = vref - swing + loop_rest - v(vdd) + tail_rest + ecell_shift - 0.12
 
 * capacitor node above the cascoded Icap_L sink, two saturation margins
 let vcap = vref - swing - 0.24
@@ -137,7 +141,7 @@ if other < vref_high
   let vref_high = other
 end
 let vref_low = swing + 0.24
-let other = swing - loop_rest + v(vdd) - tail_rest - shift + 0.12
+let other = swing - loop_rest + v(vdd) - tail_rest - ecell_shift + 0.12
 if other > vref_low
   let vref_low = other
 end
@@ -187,6 +191,7 @@ echo "swing_v = $&swing"
 echo "vsg_loop_rest = $&loop_rest"
 echo "vsg_tail_peak = $&tail_peak"
 echo "vsg_shift = $&shift"
+echo "vsg_ecell_shift = $&ecell_shift"
 echo "vgs_copy_peak = $&copy_peak"
 echo "margin_tail_ecell = $&tail_ecell"
 echo "margin_tail_divider = $&tail_divider"
