@@ -178,6 +178,53 @@ Splitter sinks starved by the X nodes at slow
    0.2 V, 0.82% at 0.12 V and 2.9% at 0.08 V against its current at 0.5 V (slow, and within 0.02%
    of that at sf, 1.62 V, 0 C).
 
+X level held down by the output level shift at hot corners
+   With the self-cascoded sinks, the headroom bench still read +0.005 V at slow and -0.056 V at sf,
+   1.62 V, 0 C, because the X nodes sit one tail VSG and one shifter VSG under VDD (0.129 V at the
+   m = 30 peak at sf, 1.62 V, 0 C). We lowered the shifters' current density to lift X. The limit
+   turned out to be the output stage. Its input cascodes (XNSU, XNSL) have their drains one PMOS
+   VSG under VDD while IU and IL follow the X nodes, so every millivolt that X rises comes off the
+   cascodes' window (0.069 V over 0.12 V at fs, 1.98 V, 70 C before the change). A lift made by
+   current density also grows with temperature, 1.24 times from sf, 0 C to fs, 70 C at L = 1 and
+   1.38 times at L = 0.5. Three attempts:
+
+   1. All five shifters at 80/0.5 on W = 2, L = 8 biases (about 0.22 nA), XRS at 100/0.5. X rose by
+      0.100 V at slow, 0.098 V at sf, 1.62 V, 0 C, 0.113 V at tt and 0.133 V at fast, and the sink
+      windows read +0.106 and +0.040 V. The headroom row then failed at fast, where the output
+      cascode's window fell from +0.102 to -0.024 V.
+   2. All five shifters at 40/0.5 and at 60/0.5 on the same biases. The sink window at sf, 1.62 V,
+      0 C read +0.020 and +0.032 V, the output cascode's window +0.001 and -0.014 V at fast and
+      -0.033 and -0.048 V at fs, 1.98 V, 70 C. At 40/0.5 the E-cell's forced device q3 also fell from
+      +0.084 to -0.027 V at fs, 1.98 V, 70 C (integrator_headroom, device 7), because the E-cell's
+      drains lift with its shifters while its sources swing down with the capacitor.
+   3. The E-cell keeps 40/1 at 0.48 nA. The divider and pair-B shifters are 80/1 on W = 2, L = 16
+      biases (about 0.1 nA), which lifts X by 0.066 V at sf, 1.62 V, 0 C and 0.082 V at fast. With
+      XRS at the shifters' own density (224/1) IU sat about 15 mV over the real X nodes and the
+      output cascode read -0.013 V at fs, 1.98 V, 70 C. XRS at 120/1 puts IU and IL 3 to 6 mV under
+      the real X nodes at rest at every corner. This is the fix.
+
+   The headroom row now holds at every corner and crossing, with little to spare at both ends:
+
+   ======================  ==========  ============  ==============  ============
+   corner                  X at rest   sink window   output cascode  headroom row
+   ======================  ==========  ============  ==============  ============
+   tt                      0.685 V     +0.403 V      +0.178 V        +0.178 V
+   slow                    0.342 V     +0.071 V      +0.268 V        +0.044 V
+   fast                    1.110 V     +0.810 V      +0.043 V        +0.043 V
+   sf, 1.62 V, 0 C         0.279 V     +0.008 V      +0.301 V        +0.008 V
+   fs, 1.98 V, 70 C        1.171 V     +0.872 V      +0.011 V        +0.011 V
+   ======================  ==========  ============  ==============  ============
+
+   The other crossings read at least +0.040 V. Note that the headroom bench's own X estimate takes
+   the divider tail at 1 nA, where the whole filter's tail carries nearer 2 nA at rest, so its
+   ``iu_x_rest_mv`` reads -22 to -33 mV while IU sits 3 to 6 mV under the real X nodes. The bench
+   now models the E-cell's shifter apart from the divider's for the forced-device window. Every
+   other row at tt, slow and fast stayed met. THD at m = 10 moved to 0.17 / 0.12 / 0.31% and at
+   m = 30 to 0.22 / 0.22 / 0.33% (tt / slow / fast). The tail loops read 7.9 / 7.8 / 7.9% on the
+   schematic and 13.1 / 13.3 / 13.0% on the drawn cell (14.1% at slow with ``--at temp=70`` and
+   13.6% at fast with ``--at vdd=1.62``). A larger lift needs more room under the output stage's
+   input mirrors.
+
 Splitter rest phases at 0.64 nA
    Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4
    and P3 at 10/1, which centre the phases at 0.5 nA.
@@ -185,8 +232,9 @@ Splitter rest phases at 0.64 nA
 Shifter bias nearly doubled
    A PB copy of W = 2, L = 4, meant as half a unit (0.25 nA), gives 0.47 to 0.48 nA at every corner.
    Cause: narrow-width effects. Fix: the splitter's shifters use W = 2, L = 8 (about 0.22 nA). The
-   integrator's shifters keep W = 2, L = 4 at about 0.48 nA, which their loops and the headroom bench
-   now assume.
+   integrator's E-cell shifters keep W = 2, L = 4 at about 0.48 nA, and its divider and pair-B
+   shifters use W = 2, L = 16 (about 0.1 nA, see "X level held down by the output level shift at
+   hot corners"). The headroom bench models both.
 
 Benches
 -------
