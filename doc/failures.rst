@@ -110,6 +110,16 @@ Icap_L cascode starved
    (0.36 V) left too little room under the swinging capacitor node. Fix: a wider cascode (16/1), a
    denser bias diode at I0, and a PMOS of 40/4 in the VREF chain that lowers Vx by about 60 mV.
 
+Divider cascode starved at fs, 1.98 V, 70 C
+   The integrator_margin row of the crossed corners read -0.038 V at fs, 1.98 V, 70 C, on xcu at
+   the +15 nA peak (integrator_headroom, device 24). Vcap swings up at that peak while gcl sits one
+   NMOS VGS under VREF, and the slow NMOS of that crossing makes the follower's VGS large. Fix: the
+   follower xfn goes from 8/1 to 64/1, which lifts gcl, aud and ald by about 0.07 V. xcu now keeps
+   +0.026 V there, a1u and a1l keep at least 0.096 V (sf, 1.62 V, 0 C, at rest) and the gcl sink
+   keeps 0.070 V at slow, where it had 0.016 V. The row reads 0.042 / 0.021 / 0.059 V (tt / slow /
+   fast), at slow now on the Icap_L cascode. f3db moved to 146.3 / 134.2 / 155.3 Hz and THD by less
+   than 0.003 points.
+
 Local loops
 -----------
 

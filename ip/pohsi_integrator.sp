@@ -58,10 +58,10 @@ xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=
 * divider drain cascodes
 * a1u would drain into Vcap and a1l into the Icap_L mirror, up to 0.7 V lower at fast, which ran the
 * L divider 1.5% hot and gave 1.2% of second harmonic. Matched cascodes on one gate line hold both
-* drains at the same voltage, gcl plus one VSG, about 0.3 V above VREF at every corner.
+* drains at the same voltage, gcl plus one VSG, 0.28 to 0.55 V above VREF over the corners.
 xcu vcap gcl aud aud sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ own well, keeps 0.12 V over Vcap at the m = 30 peak
 xcl icl gcl ald ald sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xcu, so a1u and a1l see one drain voltage
-xfn VDD VREF gcl VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ follower, gcl one VGS under VREF, wide to keep xfs saturated at slow
+xfn VDD VREF gcl VSS sky130_fd_pr__nfet_01v8 w=64 l=1 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ follower, gcl one VGS under VREF, wide for xfs at slow and for xcu at fs, 1.98 V, 70 C
 xfs gcl NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit, I0/6
 
 * Icap_L mirror, low-voltage cascode
