@@ -68,9 +68,22 @@ foreach dval 0 5 -5 15 -15
   * the state must sit at the dc input, or the operating point failed
   * At fast the extracted cell's operating point can land on a wrong state that drifts for
   * milliseconds. We then rerun once with the steps 10 ms later and keep only the last 450 us.
+  * A right state can still be drifting, which reads as tens of mV of step. A drift of the AL
+  * source before the first step counts as a miss too.
   let state0 = 1e9*(i(vxu)[0]-i(vxl)[0])
+  set state_na = "$&state0"
+  set missed = 0
   if abs(state0-$dval) > 0.2*abs($dval)+0.3
-    echo operating point missed at dphase $dval, state $&state0 nA, settling for 10 ms
+    set missed = 1
+  end
+  linearize
+  let source_trace = v(xi1.sal)
+  let drift_uv = 1e6*abs(source_trace[950]-source_trace[50])
+  if drift_uv > 500
+    set missed = 1
+  end
+  if $missed > 0
+    echo operating point missed at dphase $dval, state $state_na nA, drift $&drift_uv uV, settling for 10 ms
     alterparam settle = 10m
     reset
     tran 0.1u 10.45m 10m 0.5u
@@ -79,10 +92,10 @@ foreach dval 0 5 -5 15 -15
       let failed = failed+1
       echo operating point missed at dphase $dval after settling, state $&state0 nA
     end
+    linearize
   end
 
   * windows on a uniform 0.1 us grid, as sample indices
-  linearize
   let index = 0
   foreach node sl su sb sau sal gau gal
     let index = index+1
