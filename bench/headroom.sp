@@ -3,9 +3,9 @@ pohsi headroom windows
 .param i0=0.5n
 .param loop_w=10 loop_l=1
 .param tail_w=20 tail_l=0.5
-.param shift_w=80 shift_l=1
+.param shift_w=40 shift_l=1
 .param copy_w=4 copy_l=10
-.param shift_i=0.1n
+.param shift_i=0.48n
 .param ecell_shift_w=40 ecell_shift_l=1 ecell_shift_i=0.48n
 
 * sources
@@ -57,49 +57,8 @@ xout_peak vdd 0 pb nb iu_peak il_peak level pohsi_output
 iu_peak iu_peak 0 15n
 il_peak il_peak 0 {0.25n/15}
 
-* X nodes from the real blocks: splitter into integrator 1, integrator 2 lossy, own bias block
-ibiasx 0 nbx dc {i0}
-ribiasx nbx 0 1T
-cibiasx nbx 0 1p
-xbiasx vdd 0 nbx vrefx pbx io1x io2x io3x pohsi_bias
-vio3x vdd io3x 0
-iinx 0 srcx dc 0
-rsrcx srcx 0 1T
-csrcx srcx 0 1p
-vsinx srcx inx 0
-xsplit vdd 0 vrefx pbx nbx inx xu1 xl1 pohsi_splitter
-xint1 vdd 0 vrefx pbx nbx io1x xu1 xl1 xl1 xu2 0 xu1 xl2 0 pohsi_integrator
-xint2 vdd 0 vrefx pbx nbx io2x xu2 xl2 xl2 0 0 xu2 0 0 pohsi_integrator
-
 .control
 set num_threads=1
-
-* sinks into the X nodes, at -15 nA, rest and +15 nA
-* The splitter's copies are cascoded, so their cascode needs 0.12 V over its source. The
-* integrators' own copies into X are single devices and need 0.12 V over VSS.
-dc iinx -15n 15n 15n
-let xnode = v(xu1)
-foreach node v(xl1) v(xu2) v(xl2)
-  let other = vecmin($node)
-  if other < vecmin(xnode)
-    let xnode = $node
-  end
-end
-let xmin = vecmin(xnode)
-let copy_x = xmin - 0.12
-let sink_u = vecmin(v(xu1) - v(xsplit.ku)) - 0.12
-let sink_l = vecmin(v(xl1) - v(xsplit.kl)) - 0.12
-let xrest = v(xu1)[1]
-let xpeak = v(xu1)[2]
-set xwindow_copy = "$&copy_x"
-set xwindow_sink_u = "$&sink_u"
-set xwindow_sink_l = "$&sink_l"
-echo "x_rest_v = $&xrest"
-echo "x_peak_v = $&xpeak"
-echo "x_min_v = $&xmin"
-echo "margin_x_copy = $&copy_x"
-echo "margin_x_sink_u = $&sink_u"
-echo "margin_x_sink_l = $&sink_l"
 
 op
 let vref = v(vref)
@@ -166,11 +125,6 @@ let il_shift = v(xout_rest.lower_gate) - v(il_rest) - 0.12
 let iu_x_rest_mv = 1000 * (v(iu_rest) - x_rest)
 let iu_x_peak_mv = 1000 * (v(iu_peak) - x_peak)
 foreach window iu_copy iu_shift il_shift
-  if $window < margin
-    let margin = $window
-  end
-end
-foreach window $xwindow_copy $xwindow_sink_u $xwindow_sink_l
   if $window < margin
     let margin = $window
   end

@@ -32,28 +32,25 @@ xml3 OL3 phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd
 xmlc db phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Icosh half, as xml0
 
 * divider reference pair B, B2 forced at Icosh
-* The divider and pair-B shifters run at a tenth of the E-cell's density (80/1 at 0.1 nA), which lifts
-* XU, XL and db by 0.07 V at slow and 0.08 V at fast for the sinks that work into them. The E-cell
-* keeps 40/1 at 0.48 nA, because its forced devices would lose the same amount at fs, 1.98 V, 70 C.
 xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Io diode, same 20/2 as a1u and a1l so their ratio holds at every corner, mismatch scales Icap
 xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ forced at Icosh, same 10/1 as a2u and a2l
 xtb sb gb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
-xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ as xlsau
-xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpau
+xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
+xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider U, A2U forced at XU
 xa1u aud IO sau sau sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sources Icap_U through xcu, L = 2 against barrier lowering
 xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ forced at XU, small gate for a light source node
 xtau sau gau VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
-xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ a tenth of the E-cell shifters' density, XU about 0.07 V higher
-xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.1 nA
+xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
+xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider L, A2L forced at XL
 xa1l ald IO sal sal sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Icap_L through xcl into its mirror, as xa1u
 xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa2u
 xtal sal gal VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
-xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ as xlsau
-xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xpau
+xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
+xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider drain cascodes
 * a1u would drain into Vcap and a1l into the Icap_L mirror, up to 0.7 V lower at fast, which ran the

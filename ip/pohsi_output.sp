@@ -31,10 +31,8 @@ XNB1 cas_top cas_top cas_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.1218 
 XSB1 cas_gate NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ width of three units, 0.25 nA, not matched
 
 * shift_gate bias, a replica of the X node (tail VSG and shifter VSG under VDD) plus one cascode VGS
-* XRS is sized in the whole filter, where a divider tail carries nearer 2 nA than 1 nA at rest. At
-* the divider shifters' own density IU sat 15 mV over X, which left XNSU 13 mV short at fs, 1.98 V, 70 C.
 XRT replica_tail replica_tail VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ tail density, a 20/0.5 tail at about 2 nA
-XRS replica_x replica_x replica_tail replica_tail sky130_fd_pr__pfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58  $ twice the divider shifters' density, IU within 6 mV of X at rest
+XRS replica_x replica_x replica_tail replica_tail sky130_fd_pr__pfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ shifter density, a 40/1 at 0.48 nA
 XRN shift_gate shift_gate replica_x VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ cascode density at rest, half of XNSU at about half its current
 XRP shift_gate PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ about 0.22 nA, narrow-width effects
 XRK replica_x NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 as=6.96 ad=6.96 ps=48.58 pd=48.58  $ 6 units of I0/6 for both replica branches

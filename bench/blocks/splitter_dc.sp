@@ -35,7 +35,7 @@ xi2 VDD 0 vref pb nb io2 xu2 xl2 xl2 0 0 xu2 0 0 pohsi_integrator
 
 .control
 set num_threads=1
-save i(vsin) i(vsu) i(vsl) i(vsplit) v(IN) v(vref) v(OU) v(OL) v(VSPLIT)
+save i(vsin) i(vsu) i(vsl) i(vsplit) v(IN) v(vref) v(OU) v(OL) v(VSPLIT) v(xu1) v(xl1) v(xu2) v(xl2)
 + v(xdut.s1) v(xdut.nl2) v(xdut.s2) v(xdut.d2) v(xdut.d3) v(xdut.tu) v(xdut.ku) v(xdut.kl) v(xdut.kf)
 tran 2m 66m 0 20u
 
@@ -89,6 +89,26 @@ let mforce3 = vecmin(v(xdut.d3)) - 0.12
 let msinku = vecmin(v(OU) - v(xdut.ku)) - 0.12
 let msinkl = vecmin(v(OL) - v(xdut.kl)) - 0.12
 let mfeed = vecmin(v(IN) - v(xdut.kf)) - 0.12
+
+* X nodes, where integrator 1's own copies need 0.12 V over VSS and the splitter's self-cascoded
+* sinks need 0.12 V over their middle node
+let xcopy = vecmin(v(xu1)) - 0.12
+foreach node v(xl1) v(xu2) v(xl2)
+  let other = vecmin($node) - 0.12
+  if other < xcopy
+    let xcopy = other
+  end
+end
+let xmargin = xcopy
+if msinku < xmargin
+  let xmargin = msinku
+end
+if msinkl < xmargin
+  let xmargin = msinkl
+end
+let xrest = v(xu1)[rest + 3]
+let xmin = vecmin(v(xu1))
+
 let margin = mtail1
 foreach m mtail2 mp1c mp2 mp3 mp4 mforce2 mforce3 msinku msinkl mfeed
   if $m < margin
@@ -124,5 +144,9 @@ echo "splitter_margin_sinku_v = $&msinku"
 echo "splitter_margin_sinkl_v = $&msinkl"
 echo "splitter_margin_feedback_v = $&mfeed"
 echo "splitter_margin_v = $&margin"
+echo "x_rest_v = $&xrest"
+echo "x_min_v = $&xmin"
+echo "x_copy_margin_v = $&xcopy"
+echo "x_node_margin_v = $&xmargin"
 .endc
 .end
