@@ -244,29 +244,23 @@ X level held down by the output level shift at hot corners
       biases (about 0.1 nA), which lifts X by 0.066 V at sf, 1.62 V, 0 C and 0.082 V at fast. With
       XRS at the shifters' own density (224/1) IU sat about 15 mV over the real X nodes and the
       output cascode read -0.013 V at fs, 1.98 V, 70 C. XRS at 120/1 puts IU and IL 3 to 6 mV under
-      the real X nodes at rest at every corner. This is the fix.
+      the real X nodes at rest at every corner. On the schematic this met the row everywhere
+      (+0.008 V at sf, 1.62 V, 0 C, +0.011 V at fs, 1.98 V, 70 C).
 
-   The headroom row now holds at every corner and crossing, with little to spare at both ends:
-
-   ======================  ==========  ============  ==============  ============
-   corner                  X at rest   sink window   output cascode  headroom row
-   ======================  ==========  ============  ==============  ============
-   tt                      0.685 V     +0.403 V      +0.178 V        +0.178 V
-   slow                    0.342 V     +0.071 V      +0.268 V        +0.044 V
-   fast                    1.110 V     +0.810 V      +0.043 V        +0.043 V
-   sf, 1.62 V, 0 C         0.279 V     +0.008 V      +0.301 V        +0.008 V
-   fs, 1.98 V, 70 C        1.171 V     +0.872 V      +0.011 V        +0.011 V
-   ======================  ==========  ============  ==============  ============
-
-   The other crossings read at least +0.040 V. Note that the headroom bench's own X estimate takes
-   the divider tail at 1 nA, where the whole filter's tail carries nearer 2 nA at rest, so its
-   ``iu_x_rest_mv`` reads -22 to -33 mV while IU sits 3 to 6 mV under the real X nodes. The bench
-   now models the E-cell's shifter apart from the divider's for the forced-device window. Every
-   other row at tt, slow and fast stayed met. THD at m = 10 moved to 0.17 / 0.12 / 0.31% and at
-   m = 30 to 0.22 / 0.22 / 0.33% (tt / slow / fast). The tail loops read 7.9 / 7.8 / 7.9% on the
-   schematic and 13.1 / 13.3 / 13.2% on the drawn cell (14.1% at slow with ``--at temp=70`` and
-   13.6% at fast with ``--at vdd=1.62``). A larger lift needs more room under the output stage's
-   input mirrors.
+   Put back into the whole filter on the drawn integrator, attempt 3 broke Newton's operating point
+   at every corner ("source stepping failed"), and ngspice's transient fallback, which runs only
+   10 us, left the filter in a wrong state (the ac bench found no corner at tt). 80/1 shifters at
+   0.48 nA and 40/1 shifters at 0.1 nA failed the same way, while the original 40/1 at 0.48 nA
+   converges at every corner and crossing. A 30 ms transient fallback (``optran``) reached a
+   plausible state but broke the start-up and junction benches, which rely on a converged operating
+   point. So the divider and pair-B shifters are back at 40/1 and 0.48 nA and XRS at 24/1, and the
+   follower xfn keeps 64/1. The X-node windows left the headroom bench for ``splitter_dc``, whose
+   staircase transient reads the same circuit without Newton away from rest (row x_node_margin).
+   On the drawn filter the windows read at sf, 1.62 V, 0 C: -0.034 V for the X-node sinks
+   (x_node_margin) and -0.018 V for the headroom bench's synthetic sink window (headroom_margin),
+   and +0.030 and +0.044 V at slow (``signoff sim signoff/pohsi_crossings.toml splitter_dc headroom
+   --corner sf_low_cold``). Both rows stay unmet at that crossing with these figures. A larger lift
+   needs more room under the output stage's input mirrors and an operating point that converges.
 
 Splitter rest phases at 0.64 nA
    Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4
