@@ -13,14 +13,16 @@ COLUMNS = {
     "thd_mi10": ("thd", ["thd_pct"]),
     "thd_mi30": ("thd", ["thd_pct", "residue_pct"]),
     "step": ("step", ["overshoot_pct", "vref_excursion_mv"]),
-    "startup": ("startup", ["settle_ms"]),
+    "startup": ("startup", ["settle_ms", "power_nw"]),
     "headroom": ("headroom", ["margin_v"]),
     "bias_op": ("bias_op", ["bias_iref_error_pct"]),
     "bias_vref": ("bias_vref", ["vref_dc_shift_mv", "vref_pulse_mv", "vref_overshoot_pct"]),
-    "splitter_dc": ("splitter_dc", ["splitter_copy_err_pct"]),
+    "splitter_dc": ("splitter_dc", ["splitter_copy_err_pct", "x_node_margin_v"]),
     "splitter_step": ("splitter_step", ["splitter_overshoot_pct"]),
     "integrator_tails": ("integrator_tails", ["tail_overshoot_pct"]),
     "integrator_headroom": ("integrator_headroom", ["integrator_margin_v"]),
+    "output_dc": ("output_dc", ["output_gain_error_pct", "output_headroom_mv"]),
+    "junctions": ("junctions", ["junction_forward_mv"]),
 }
 
 # Rows that the locked configuration holds at tt alone. `signoff sim --corner` judges every row at
