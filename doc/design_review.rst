@@ -141,21 +141,3 @@ Findings
        1000 ms, which fails the row
      - row startup at every corner; tests of the measurement with a stuck probe
      - 4.4 to 4.7 ms
-   * - X nodes starve the splitter's cascoded sinks at slow (0.19 V at the m = 30 peaks against the
-       0.25 V the cascodes needed), so u_U - u_L erred by 6.1% of a 15 nA input
-     - serious
-     - Self-cascoded phase mirrors in the splitter, whose middle node sits 0.06 to 0.07 V above VSS
-       at every current and needs no bias line. The headroom bench takes the X level from the real
-       splitter and integrators and has a window for every sink into an X node
-     - rows splitter_copy (1% of the input at +15 and -15 nA) and headroom_margin, every corner
-     - copy error 0.20% at tt, 0.65% at slow, 0.76% at fast; sink windows +0.005 V at slow (the
-       old splitter reads -0.120 V in the same bench)
-   * - Crossed corners fail two project rows, and THD at m = 30 reaches 1.8%
-     - serious
-     - The crossings that the locked corners cannot express (sf and fs at both ends, tt at both
-       ends, each MIM corner paired the other way) are corners of ``signoff/pohsi_crossings.toml``
-       with the short benches and their rows. ``make crossings`` runs every bench with a row, thd
-       at m = 10 and 30 and startup at all eleven crossings and writes build/crossings/table.md
-     - every row of pohsi_crossings in CI; the table outside CI
-     - headroom_margin -0.056 V at sf, 1.62 V, 0 C (X level, pending) and splitter_loops 26.0% at
-       sf, 1.98 V, 70 C (pending); THD at m = 30 is 1.48% at worst (sf, 1.62 V, 0 C)

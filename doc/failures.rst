@@ -104,6 +104,15 @@ Output level shifts conducted through their wells
    at the m = 30 peaks at every corner, no junction in the filter is forward biased, and the output
    stage's U and L gains are both within 0.03% of one.
 
+Output cascode starved at fs, 1.62 V, 0 C
+   The crossing run read output_headroom at 80 mV against its 90 mV row at fs, 1.62 V, 0 C. Cause:
+   the upper output cascode (XPUC2) sat between upper_out and OUT at 0.9 V, and upper_out lies one
+   NMOS VGS of the dense bias diode XNB1 (0.42/10) under VDD, which is largest where the NMOS is
+   slow and the supply low, while the mirror under it kept 0.38 V. Making the turnaround devices
+   longer did not move it (80.1 mV). Fix: XNB1 at 2/10, which moves about 50 mV from the mirror to
+   the cascode. The row now reads at least 98 mV at every corner and crossing (``signoff sim
+   signoff/pohsi_crossings.toml output_dc`` at the eight crossing corners, and at tt, slow, fast).
+
 Icap_L cascode starved
    The low-voltage cascode left its mirror devices at 0.10 V and the cascode itself at 0.09 V at the
    m = 30 peak at slow, under the 0.12 V margin. Cause: the cascode gate sat too low, and VREF at slow

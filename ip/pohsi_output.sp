@@ -27,7 +27,7 @@ XNC2 OUT turn_top turn_out VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 
 * PMOS cascode bias, VDD less one cascode VSG and one dense VGS
 XPB1 cas_top cas_top VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ half of a cascode at half its current
-XNB1 cas_top cas_top cas_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ dense, its VGS sets the mirror VSD
+XNB1 cas_top cas_top cas_gate VSS sky130_fd_pr__nfet_01v8 w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ its VGS sets the mirror VSD, 2 wide so the cascodes keep 0.09 V over OUT at fs, 1.62 V, 0 C
 XSB1 cas_gate NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ width of three units, 0.25 nA, not matched
 
 * shift_gate bias, a replica of the X node (tail VSG and shifter VSG under VDD) plus one cascode VGS

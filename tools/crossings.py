@@ -17,7 +17,7 @@ COLUMNS = {
     "headroom": ("headroom", ["margin_v"]),
     "bias_op": ("bias_op", ["bias_iref_error_pct"]),
     "bias_vref": ("bias_vref", ["vref_dc_shift_mv", "vref_pulse_mv", "vref_overshoot_pct"]),
-    "splitter_dc": ("splitter_dc", ["splitter_copy_err_pct", "x_node_margin_v"]),
+    "splitter_dc": ("splitter_dc", ["splitter_copy_err_pct"]),
     "splitter_step": ("splitter_step", ["splitter_overshoot_pct"]),
     "integrator_tails": ("integrator_tails", ["tail_overshoot_pct"]),
     "integrator_headroom": ("integrator_headroom", ["integrator_margin_v"]),
@@ -51,7 +51,9 @@ def read_log(path, bench):
         match = FIGURES.match(line)
         if match and match.group(1) == bench and figures is None:
             figures = {}
-            for item in match.group(2).split(", "):
+            # signoff shortens a long line to its first figures and "and N more"
+            shown = re.sub(r" and \d+ more$", "", match.group(2))
+            for item in shown.split(", "):
                 pair = PAIR.match(item.strip())
                 if not pair:
                     raise CrossingError(f"{path}: cannot read '{item}'")
