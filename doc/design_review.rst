@@ -141,3 +141,102 @@ Findings
        1000 ms, which fails the row
      - row startup at every corner; tests of the measurement with a stuck probe
      - 4.4 to 4.7 ms
+
+Review of the first build
+-------------------------
+
+The first build was reviewed by simulating its netlists, and the revised plan by reading. The
+cases below were raised, and each is covered by a row in CI or by a recorded run. Figures are from
+the drawn integrator's own extracted netlist in all three places of the filter (Magic's netlist
+with each well's edge capacitance), with the bias block, splitter and output stage on their
+schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, crossing figures from
+``make crossings`` (table in ``doc/crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result today
+   * - The output stage's PMOS level shifts had their body on the lower terminal, so their drain
+       junctions were forward biased by 0.36 V at tt and carried the whole phase current (a
+       vertical PNP into the substrate on silicon)
+     - serious
+     - The shifts are NMOS cascodes (XNSU, XNSL) with every body on VSS. Their gate comes from a
+       replica of the X node (a tail VSG and a shifter VSG under VDD) plus one cascode VGS, so IU
+       and IL sit at the X level
+     - row junction_forward (50 mV, every corner and crossing): the largest forward bias of any MOS
+       source or drain junction in the whole filter, at rest and at +15 and -15 nA
+     - 0 mV at every corner and crossing (the old stage read 358 mV at rest and 468 mV at the peaks
+       at tt)
+   * - X nodes starve the splitter's cascoded sinks at slow (0.19 V at the m = 30 peaks against the
+       0.25 V the cascodes needed), so u_U - u_L erred by 6.1% of a 15 nA input
+     - serious
+     - Self-cascoded phase mirrors in the splitter, whose middle node sits 0.06 to 0.07 V above VSS
+       and needs no bias line. Raising X by a lower shifter density met the row on the schematic but
+       broke the drawn filter's operating point, so it was taken back (design failures, "X level
+       held down by the output level shift at hot corners")
+     - rows splitter_copy (1% of the input at +15 and -15 nA) and x_node_margin (every sink into
+       an X node), every corner and crossing
+     - copy error at most 0.77%; x_node_margin +0.030 V at slow, unmet at sf, 1.62 V, 0 C with
+       -0.034 V after three recorded attempts (pending)
+   * - Crossed corners failed two project rows, and THD at m = 30 reached 1.8%
+     - serious
+     - The crossings of sf and fs, of tt at both ends and of each MIM corner paired the other way
+       are corners of ``signoff/pohsi_crossings.toml``, which includes every block's rows and adds
+       gain, f3db, step, headroom and THD rows. The locked processes at their other ends have
+       f3db rows in ``signoff/pohsi.toml``. The splitter's loops were given margin with more current
+       in P3, and the output cascode bias was widened after the crossing run found 80 mV
+     - every row of pohsi_crossings in CI; rows f3db_slow_hot and f3db_fast_low; ``make crossings``
+     - splitter loops at most 16.9% (sf, 1.98 V, 70 C); headroom_margin -0.018 V at sf, 1.62 V,
+       0 C after three recorded attempts (pending); THD at m = 30 at most 0.38%
+   * - Even-order distortion from a U/L gain difference (THD 1.17% at fast, flat with amplitude)
+     - moderate
+     - a1u drained into Vcap and a1l into the Icap_L mirror, up to 0.7 V lower, so the L divider
+       ran about 1% hot in every integrator. Matched PMOS cascodes under a1u and a1l on one gate
+       line now hold both drains at one voltage
+     - rows thd (m = 10) at every corner and crossing, thd_m30 at the crossings, output_gain_error
+     - THD at most 0.33% at m = 10 and 0.38% at m = 30 over every corner and crossing
+   * - Corner spread under mismatch (f3db sigma 7.8% at slow, lowest sample 110.5 Hz)
+     - moderate
+     - None in this stage: the divider sizes stay until the loops are recompensated for larger
+       gates. The spread is recorded
+     - ``make mismatch``: 200 samples of the ac bench at slow and at slow with 70 C
+     - see "Mismatch record" below
+   * - The plain body repair of the output shift breaks the output at slow (THD 18.7% at m = 10)
+     - serious
+     - The NMOS-cascode shift above. output_dc sinks its inputs through nfet copies like
+       integrator 3's, and the headroom bench has windows for IU and IL
+     - rows output_gain_error (1%), output_headroom (90 mV) and headroom_margin, every corner
+     - output gain error at most 0.04%; output headroom at least 98 mV at every corner and
+       crossing
+   * - Larger divider devices would remove the X-node loops' damping
+     - serious
+     - The divider sizes stay (a1 and b1 20/2, a2 and b2 10/1)
+     - row integrator_loops at every corner and crossing, on the extracted netlist
+     - see below
+   * - Magic extracts half of each small well's capacitance (120 aF/um2, no edge)
+     - moderate
+     - The integrator is simulated from the project's own netlist: Magic's, with each n-well's edge
+       at 582 aF/um added from the layout script's well report (``tools/wells.py``). The extra
+       source-node load took the tail loops to 36%, and MIM capacitors on XU, XL and db made the
+       forced nodes dominant again
+     - rows integrator_loops in ``signoff/pohsi_integrator.toml`` and in every configuration
+     - 13 to 16% at every corner and crossing
+   * - A capacitor fault planted after drawing would move nothing that gates
+     - moderate
+     - The fault is planted in the schematic and the layout script together, with the model's
+       own f3db row
+     - the fault's run, with the model
+     - not built yet (the model is on the pending list)
+
+Planted faults
+--------------
+
+Integrator 1's loss copies crossed (``tests/faults/crossed_loss_copies.patch``) turn the loss into
+positive feedback. The filter latches or flips its sign, which the ac bench cannot see in magnitude,
+so the fault is held by the step bench's settled gain (row step_gain, 0.891 to 1.122). A loop PMOS's
+well tied to VDD (``tests/faults/layout_well_vdd.patch``) is caught by LVS.
