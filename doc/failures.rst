@@ -296,6 +296,14 @@ Splitter benches lost their operating point on the drawn integrator
    each level, splitter_step ramps to its level over 1 ms and waits 2.5 ms before its steps. The
    copy error reads as the dc sweep did where that converged (0.18% at tt, 0.77% at fast).
 
+Mismatch samples lost their operating point
+   The first 200-sample run at slow on the drawn integrator gave no corner in 190 of 200 samples.
+   Cause: Newton's operating point failed under mismatch, and ngspice's transient fallback, 10 us
+   long by default, left an unsettled state whose response never fell by 3 dB. Fix: the ac bench
+   sets that fallback to 30 ms (``optran``), five times the start-up time, so a sample that Newton
+   misses still starts from a settled state. Eight samples at slow then all gave a corner (120 to
+   151 Hz), and the nominal figures moved by less than 0.1 Hz.
+
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
    the simulator's tolerance or the slow drift, so the overshoot readings were noise (22% false).
