@@ -64,8 +64,14 @@ make sim      # main job: the ac and thd benches at the typical corner, figures 
 make check    # what CI runs: the measurement tests, then `signoff run` on every configuration
 ```
 
-`make crossings` runs the whole filter and every block bench with a row at the eleven crossed
-corners (four simulations at a time, about five minutes) and writes `build/crossings/table.md`.
+Other jobs, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make layout extracted` | draws the integrator (`build/gds/pohsi_integrator.gds`) and writes its extracted netlist with the wells' edge capacitance; `make check` runs it first |
+| `make layout-png` | redraws `doc/pohsi_integrator.png` from the GDS |
+| `make crossings` | the whole filter and every block bench with a row at the eleven crossed corners, four simulations at a time (about 25 minutes); writes `doc/crossings.md` |
+| `make mismatch` | 200 mismatch samples of the ac bench at slow and at slow with 70 C, with their yield, f3db sigma and worst sample |
 
 `make check` needs these tools:
 
@@ -74,6 +80,7 @@ corners (four simulations at a time, about five minutes) and writes `build/cross
 | `signoff` | the project's sign-off command, installed on the machine; see `signoff help` |
 | ngspice 45 | every simulation, called by signoff |
 | SKY130 PDK at `$PDK_ROOT` (sky130A) | device models |
+| KLayout's Python module (`$PYTHON_EXE`), Magic, netgen | the integrator's layout script, and DRC, LVS and extraction through signoff |
 | Python 3 with numpy, scipy, pytest, matplotlib | measurements of the transient benches and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make check`. signoff's last line is
@@ -92,8 +99,9 @@ items in `signoff/pending` are not done yet; `make check` prints that list at th
 | `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
 | `tools/junctions.py` | largest forward bias of any MOS source or drain junction, from the junction bench's operating points |
 | `tools/wells.py` | adds each n-well's edge capacitance to Magic's netlist of the drawn integrator (`make extracted`) |
-| `tests/` | tests of the measurements and the well script, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table and design failures |
+| `tools/crossings.py`, `tools/mismatch.py` | the crossing table and the mismatch record |
+| `tests/` | tests of the measurements and scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, the crossing table and the drawn integrator's picture |
 
 The benches drive IN and IBIAS through 1 TOhm in parallel with 1 pF, the output of a cascoded
 nanoamp source, and load OUT with 0.9 V behind 100 kOhm and 1 pF.
