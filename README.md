@@ -32,28 +32,39 @@ of 29 um square, 16.8 pF at typical) and the coefficients come from Io1 : Io2 : 
 
 ## Results
 
-Every figure below is from `signoff run signoff/pohsi.toml` on the schematic netlists of all four
-blocks as transistors (junction areas and estimated wire loads included, no layout yet). The
-corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
+Every figure below is from `signoff run signoff/pohsi.toml` (the CI run of commit 9f4b430). The
+integrator is drawn and simulated in all three places from its own extracted netlist (Magic's, with
+each n-well's edge capacitance added); the bias block, splitter and output stage are schematics with
+junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
+MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.021 | -0.134 | 0.005 |
-| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 147.7 | 135.1 | 157.4 |
-| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 59.3 | 62.2 | 58.0 |
-| THD, 10 Hz at m = 10 (%) | under 2 | 0.53 | 0.65 | 1.17 |
-| THD, 10 Hz at m = 30 (%, stretch) | under 2 at tt | 0.54 | | |
-| Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.93 | | |
-| Quiescent power, I0 included (nW) | under 100 at tt | 78.9 | | |
-| Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 40 | |
-| Step overshoot, I0 step (%) | under 3 | 1.50 | 1.52 | 1.50 |
-| Settling after a 100 us supply ramp (ms) | under 20 | 4.4 | 4.7 | 4.6 |
+| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.027 | -0.075 | 0.005 |
+| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 145.8 | 132.1 | 156.4 |
+| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 61.4 | 64.7 | 59.7 |
+| THD, 10 Hz at m = 10 (%) | under 2 | 0.19 | 0.13 | 0.32 |
+| THD, 10 Hz at m = 30 (%, stretch at tt) | under 2 at tt | 0.24 | 0.23 | 0.35 |
+| Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.90 | | |
+| Quiescent power, I0 included (nW) | under 100 at tt | 80.1 | 69.1 | 92.2 |
+| Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 38 | |
+| Step overshoot, I0 step (%) | under 3 | 1.82 | 1.88 | 1.81 |
+| Settling after a 100 us supply ramp (ms) | under 20 | 4.6 | 4.9 | 4.9 |
 | Model f3db against the transistors (%) | within 5 | not built yet | | |
 | Dynamic range (dB, stretch, model) | 80 | not built yet | | |
 
-The project's own rows (headroom, reference current, supply sensitivity, VREF, the local loops'
-overshoot and ringing on the peaks) are in `signoff/pohsi.toml` and `signoff/blocks/`, and their
-figures are in `doc/design_review.rst`.
+The locked processes at their other ends give 119.1 Hz (slow at 70 C) and 173.4 and 155.7 Hz (fast
+at 1.62 V, 0 and 70 C). The crossed corners are in `doc/crossings.md`. The project's own rows
+(headroom, junctions, reference current, supply sensitivity, VREF, the splitter's copy error, the
+local loops' overshoot and ringing) are in `signoff/pohsi.toml`, `signoff/pohsi_crossings.toml` and
+`signoff/blocks/`, and their figures are in `doc/design_review.rst`. Two of them are not met at the
+crossing sf, 1.62 V, 0 C (the X-node sinks, -0.034 V, and the headroom bench's sink window,
+-0.018 V) and stand in `signoff/pending` after three recorded attempts.
+
+The drawn integrator (`layout/pohsi_integrator.py`, 27,275 um2) passes the kit's KLayout DRC,
+Magic's full DRC and netgen LVS in `signoff run signoff/pohsi_integrator.toml`:
+
+![drawn integrator](doc/pohsi_integrator.png)
 
 ## Getting started
 
