@@ -233,6 +233,17 @@ schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, c
      - the fault's run, with the model
      - not built yet (the model is on the pending list)
 
+Mismatch record
+---------------
+
+``make mismatch`` runs the ac bench on 200 fixed-seed mismatch samples at slow and at slow with
+70 C, the crossing where f3db is lowest (119.1 Hz nominal), and ``tools/mismatch.py`` gives the
+yield against both rows (gain within 1 dB, f3db within 110 to 200 Hz), the f3db spread and the
+sample nearest a window edge. The divider devices keep their sizes, so the spread is recorded here,
+not cut.
+
+MISMATCH_TABLE
+
 Planted faults
 --------------
 
