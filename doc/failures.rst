@@ -303,8 +303,9 @@ Mismatch samples lost their operating point
    sets that fallback to 30 ms (``optran``), five times the start-up time, so a sample that Newton
    misses still starts from a settled state. Eight samples at slow then all gave a corner (120 to
    151 Hz), and the nominal figures moved by less than 0.1 Hz. The 40-sample row in CI then read
-   38 of 40, and the two misses (14 and 17 Hz, gain up to +32 dB) are operating points that the
-   30 ms fallback still did not settle, not filters that work at that corner. The step bench met the
+   38 of 40. Both misses (14 and 17 Hz, gain up to +32 dB) also went through the fallback, and
+   +32 dB is no state the filter can hold, so they are most likely operating points that 30 ms did
+   not settle. They were not simulated further and count as misses. The step bench met the
    same fault at tt, 1.62 V, 0 C after the output stage changed (settled step gain 1.79) and got the
    same fallback.
 
