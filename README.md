@@ -32,7 +32,7 @@ of 29 um square, 16.8 pF at typical) and the coefficients come from Io1 : Io2 : 
 
 ## Results
 
-Every figure below is from `signoff run signoff/pohsi.toml` (the CI run of commit 9f4b430). The
+Every figure below is from `signoff run signoff/pohsi.toml` (the CI run of commit a2c0f2e). The
 integrator is drawn and simulated in all three places from its own extracted netlist (Magic's, with
 each n-well's edge capacitance added); the bias block, splitter and output stage are schematics with
 junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
