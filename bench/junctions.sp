@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 ibias 0 ibias dc {i0}
 ribias ibias 0 1T
 cibias ibias 0 1p
-iin 0 in dc 0 pwl(0 0 1m 0 3m {idc})
+iin 0 in dc 0 pwl(0 0 10m 0 12m {idc})
 rin in 0 1T
 cin in 0 1p
 
@@ -24,22 +24,23 @@ rload out sense 100k
 vsense sense load 0
 vload load 0 {vload}
 
-* The peaks are reached from rest in a transient, because Newton's operating point at +15 nA can
-* fail at the hot corners on the drawn integrator. show then reads the last time point.
+* Every case starts from zero with the supply on (uic) and settles in a transient, because Newton's
+* operating point can fail on the drawn integrator, and the measurement refuses a transient fallback.
+* The filter settles within 6 ms of power-up; the input ramps at 10 ms and show reads 40 ms.
 * BSIM4 prints vbs and vds with the PMOS signs turned, so a positive vbs, or vbs - vds, is a
 * forward-biased source or drain junction in either polarity. tools/junctions.py reads them.
 .control
 set num_threads=1
 save vsense#branch
-op
+tran 10u 40m 0 50u uic
 echo "case rest" > junctions.txt
 show m : vbs vds >> junctions.txt
-let out_rest_na = i(vsense) / 1n
+let out_rest_na = i(vsense)[length(i(vsense)) - 1] / 1n
 echo "junction_out_rest_na = $&out_rest_na"
 
 alterparam idc = 15n
 reset
-tran 10u 25m 0 50u
+tran 10u 40m 0 50u uic
 echo "case plus" >> junctions.txt
 show m : vbs vds >> junctions.txt
 let out_plus_na = i(vsense)[length(i(vsense)) - 1] / 1n
@@ -47,7 +48,7 @@ echo "junction_out_plus_na = $&out_plus_na"
 
 alterparam idc = -15n
 reset
-tran 10u 25m 0 50u
+tran 10u 40m 0 50u uic
 echo "case minus" >> junctions.txt
 show m : vbs vds >> junctions.txt
 let out_minus_na = i(vsense)[length(i(vsense)) - 1] / 1n

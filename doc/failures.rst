@@ -307,7 +307,9 @@ Mismatch samples lost their operating point
    +32 dB is no state the filter can hold, so they are most likely operating points that 30 ms did
    not settle. They were not simulated further and count as misses. The step bench met the
    same fault at tt, 1.62 V, 0 C after the output stage changed (settled step gain 1.79) and got the
-   same fallback.
+   same fallback. The junction bench refuses any fallback, so its three cases now start from zero
+   with the supply on (``uic``) and settle in 40 ms transients, which read 0 mV at every corner and
+   crossing.
 
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
