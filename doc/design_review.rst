@@ -242,7 +242,12 @@ yield against both rows (gain within 1 dB, f3db within 110 to 200 Hz), the f3db 
 sample nearest a window edge. The divider devices keep their sizes, so the spread is recorded here,
 not cut.
 
-MISMATCH_TABLE
+The 200-sample runs on the drawn filter were started but not completed in this stage, so they are
+still on the pending list. What was run is the 40-sample row of ``signoff run signoff/pohsi.toml``
+at slow (CI run of commit a2c0f2e): 38 of 40 samples meet both rows. The f3db of 37 of the 38 that
+met lies between 113.6 and 153.9 Hz with a sigma of 10.1 Hz (7.7%) around 132.0 Hz. The two
+misses read 14 and 17 Hz with up to +32 dB of gain, after ngspice's transient fallback for the
+operating point (design failures, "Mismatch samples lost their operating point").
 
 Planted faults
 --------------
