@@ -53,13 +53,14 @@ layout-png: layout
 
 # 200 mismatch samples of the ac bench at slow and at its hot crossing, where f3db is lowest
 MISMATCH_SAMPLES ?= 200
-mismatch:
+MISMATCH_JOBS ?= 4
+mismatch: extracted
 	mkdir -p build/mismatch
-	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch/slow
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/slow
 	$(PYTHON) tools/mismatch.py build/mismatch/slow/spec/ac --samples $(MISMATCH_SAMPLES) \
 		> build/mismatch/slow.txt
 	cat build/mismatch/slow.txt
-	$(SIGNOFF) sim $(CONFIG) ac --corner slow --at temp=70 --samples $(MISMATCH_SAMPLES) -j 4 \
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --at temp=70 --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
 		--out build/mismatch/slow_70
 	$(PYTHON) tools/mismatch.py build/mismatch/slow_70/spec/ac --samples $(MISMATCH_SAMPLES) \
 		> build/mismatch/slow_70.txt

@@ -25,9 +25,10 @@ hread read 0 vsense 1e9
 set num_threads=1
 save v(read)
 * Newton can fail on the drawn integrator, most often under mismatch. ngspice then falls back to a
-* transient operating point, which by default runs only 10 us; 30 ms lets every bias loop and state
-* settle, as the start-up bench shows they do within 6 ms.
-optran 1 1 1 10u 30m 0
+* transient operating point, which by default runs only 10 us. That transient steps every source on
+* at once and settles far slower than the start-up bench's power-up: at 30 ms some mismatch samples
+* at slow were still far off (14 Hz), and 100 ms reads the same as 300 ms.
+optran 1 1 1 10u 100m 0
 op
 ac dec 50 1 10k
 meas ac gain10 find vdb(read) at=10

@@ -298,18 +298,23 @@ Splitter benches lost their operating point on the drawn integrator
 
 Mismatch samples lost their operating point
    The first 200-sample run at slow on the drawn integrator gave no corner in 190 of 200 samples.
-   Cause: Newton's operating point failed under mismatch, and ngspice's transient fallback, 10 us
-   long by default, left an unsettled state whose response never fell by 3 dB. Fix: the ac bench
-   sets that fallback to 30 ms (``optran``), five times the start-up time, so a sample that Newton
-   misses still starts from a settled state. Eight samples at slow then all gave a corner (120 to
-   151 Hz), and the nominal figures moved by less than 0.1 Hz. The 40-sample row in CI then read
-   38 of 40. Both misses (14 and 17 Hz, gain up to +32 dB) also went through the fallback, and
-   +32 dB is no state the filter can hold, so they are most likely operating points that 30 ms did
-   not settle. They were not simulated further and count as misses. The step bench met the
-   same fault at tt, 1.62 V, 0 C after the output stage changed (settled step gain 1.79) and got the
-   same fallback. The junction bench refuses any fallback, so its three cases now start from zero
-   with the supply on (``uic``) and settle in 40 ms transients, which read 0 mV at every corner and
-   crossing.
+   Cause: Newton's operating point fails in about 95% of the mismatch samples, and ngspice's
+   transient fallback, 10 us long by default, left an unsettled state whose response never fell by
+   3 dB. Attempt with a 30 ms fallback (``optran``): the 40-sample row in CI read 38 of 40, but 8
+   of the first 111 samples of a 200-sample run at slow still read unphysical figures (no corner, or
+   1 to 65 Hz with up to +32 dB). The fallback steps every source on at once and settles far more
+   slowly than a power-up: sample 18, powered up from the start-up bench's 100 us ramp, holds its
+   final state from 10 ms on, while its 30 ms fallback read 14 Hz. Fix: the ac and step benches
+   set a 100 ms fallback. Under it samples 18, 29, 45, 69, 80 and 99 read 114 to 156 Hz, samples
+   that had settled within 30 ms read the same as before, and 300 ms reads the same as 100 ms (to
+   0.001 Hz in samples 18 and 49). Sample 49 reads 107.4 Hz and stays a miss. Ramping the supplies
+   inside the fallback (``optran``'s last field at 100 us, 30 ms long) left the filter dead
+   (-137 dB) and was dropped. Reruns of a sample's deck outside ``signoff sim`` must take its
+   ``.spiceinit`` (``SPICE_USERINIT_DIR``): without its ``ngbehavior=hsa`` the kit's models read
+   differently and the samples gave other figures. The step bench had met the same fault at tt,
+   1.62 V, 0 C after the output stage changed (settled step gain 1.79). The junction bench refuses
+   any fallback, so its three cases start from zero with the supply on (``uic``) and settle in
+   40 ms transients, which read 0 mV at every corner and crossing.
 
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
