@@ -29,9 +29,6 @@ save v(read)
 * at once and settles far slower than the start-up bench's power-up: at 30 ms some mismatch samples
 * at slow were still far off (14 Hz), and 100 ms reads the same as 300 ms.
 optran 1 1 1 10u 100m 0
-* 500 Newton iterations in place of 100 and 100 source steps let the fallback finish where it
-* stalled on too small a time step (sample 59 at slow), and move other samples by under 0.01 Hz.
-option itl1=500 srcsteps=100
 op
 ac dec 50 1 10k
 meas ac gain10 find vdb(read) at=10

@@ -31,7 +31,6 @@ set wr_vecnames
 save v(read) v(xdut.vref)
 * a 100 ms transient fallback where Newton misses the operating point, as in the ac bench
 optran 1 1 1 10u 100m 0
-option itl1=500 srcsteps=100
 tran 5u 40m 0 20u
 let out = v(read)
 let vref = v(xdut.vref)
