@@ -54,14 +54,17 @@ layout-png: layout
 # 200 mismatch samples of the ac bench at slow and at its hot crossing, where f3db is lowest
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS ?= 4
+# a sample that the simulator fails is a miss: tools/mismatch.py names it, and fails on a missing sample
+MISMATCH_NOTE := signoff sim: some runs failed; tools/mismatch.py counts each as a miss
 mismatch: extracted
 	mkdir -p build/mismatch
-	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/slow
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+		--out build/mismatch/slow || echo "$(MISMATCH_NOTE)"
 	$(PYTHON) tools/mismatch.py build/mismatch/slow/spec/ac --samples $(MISMATCH_SAMPLES) \
 		> build/mismatch/slow.txt
 	cat build/mismatch/slow.txt
 	$(SIGNOFF) sim $(CONFIG) ac --corner slow --at temp=70 --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
-		--out build/mismatch/slow_70
+		--out build/mismatch/slow_70 || echo "$(MISMATCH_NOTE)"
 	$(PYTHON) tools/mismatch.py build/mismatch/slow_70/spec/ac --samples $(MISMATCH_SAMPLES) \
 		> build/mismatch/slow_70.txt
 	cat build/mismatch/slow_70.txt

@@ -309,7 +309,15 @@ Mismatch samples lost their operating point
    that had settled within 30 ms read the same as before, and 300 ms reads the same as 100 ms (to
    0.001 Hz in samples 18 and 49). Sample 49 reads 107.4 Hz and stays a miss. Ramping the supplies
    inside the fallback (``optran``'s last field at 100 us, 30 ms long) left the filter dead
-   (-137 dB) and was dropped. Reruns of a sample's deck outside ``signoff sim`` must take its
+   (-137 dB) and was dropped. Sample 59 then stalled inside the 100 ms fallback (time step too
+   small, then no numbers) until ``signoff sim``'s 30-minute time-out, which stopped ``make
+   mismatch``. A 40 ms power-up transient ahead of the operating point did not help (the operating
+   point does not start from it, and gains read -3 to -9 dB), nor did a 1 us fallback step or a
+   60 ms fallback (neither finished in 10 minutes). 500 Newton iterations in place of 100 and 100
+   source steps (``itl1``, ``srcsteps``) let sample 59 finish (120.4 Hz), but samples 6, 39 and 40,
+   sound before, then failed the same way, so that was reverted. The benches keep the 100 ms
+   fallback, and ``make mismatch`` counts a sample whose simulation fails or is cut by the time
+   limit as a miss and names it (``tools/mismatch.py``). Reruns of a sample's deck outside ``signoff sim`` must take its
    ``.spiceinit`` (``SPICE_USERINIT_DIR``): without its ``ngbehavior=hsa`` the kit's models read
    differently and the samples gave other figures. The step bench had met the same fault at tt,
    1.62 V, 0 C after the output stage changed (settled step gain 1.79). The junction bench refuses

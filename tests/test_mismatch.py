@@ -7,12 +7,14 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import mismatch  # noqa: E402
 
+DONE = "Note: Simulation executed from .control section \n"
+
 
 def make_run(tmp_path, samples, corner="slow"):
     for index, (gain, f3db) in enumerate(samples, 1):
         folder = tmp_path / f"{corner}_sample_{index}"
         folder.mkdir()
-        (folder / "run.log").write_text(f"noise line\ngain_db = {gain}\nf3db_hz = {f3db}\n")
+        (folder / "run.log").write_text(f"noise line\ngain_db = {gain}\nf3db_hz = {f3db}\n{DONE}")
     return str(tmp_path)
 
 
@@ -51,13 +53,43 @@ def test_garbled_figure_fails(tmp_path):
     folder = make_run(tmp_path, [(0.0, 150.0), (0.0, "nan")])
     with pytest.raises(mismatch.MismatchError):
         mismatch.read_run(folder, 2)
-    (tmp_path / "slow_sample_2" / "run.log").write_text("gain_db = 0.1\nf3db_hz = \n")
+    (tmp_path / "slow_sample_2" / "run.log").write_text("gain_db = 0.1\nf3db_hz = \n" + DONE)
     with pytest.raises(mismatch.MismatchError):
         mismatch.read_run(folder, 2)
 
 
 def test_missing_figure_fails_on_the_command_line(tmp_path, capsys):
     folder = make_run(tmp_path, [(0.0, 150.0), (0.0, 151.0)])
-    (tmp_path / "slow_sample_1" / "run.log").write_text("gain_db = 0.1\n")
+    (tmp_path / "slow_sample_1" / "run.log").write_text("gain_db = 0.1\n" + DONE)
     assert mismatch.main([folder, "--samples", "2"]) == 1
     assert "no f3db_hz" in capsys.readouterr().err
+
+
+def test_simulator_error_is_a_named_miss(tmp_path):
+    folder = make_run(tmp_path, [(0.0, 120.0), (0.0, 999.0), (0.0, 140.0)])
+    (tmp_path / "slow_sample_2" / "run.log").write_text(
+        "Error: Transient op failed, timestep too small\ngain_db = \nf3db_hz = \n")
+    figures = mismatch.summary(mismatch.read_run(folder, 3))
+    assert (figures["samples"], figures["met"], figures["failed"]) == (3, 2, 1)
+    assert figures["failed_samples"] == "2"
+    assert figures["f3db_mean_hz"] == pytest.approx(130.0)
+    assert figures["f3db_max_hz"] == 140.0
+
+
+def test_a_cut_log_is_a_miss_and_a_finished_one_without_a_figure_fails(tmp_path):
+    folder = make_run(tmp_path, [(0.0, 120.0), (0.0, 130.0), (0.0, 140.0)])
+    (tmp_path / "slow_sample_3" / "run.log").write_text("Note: Transient op started\n")
+    assert mismatch.read_run(folder, 3)[2] is None
+    (tmp_path / "slow_sample_3" / "run.log").write_text("gain_db = 0.1\n" + DONE)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_run(folder, 3)
+    (tmp_path / "slow_sample_3" / "run.log").write_text(
+        "Error: Transient op failed, timestep too small\ngain_db = 0.1\n" + DONE)
+    assert mismatch.read_run(folder, 3)[2] is None
+
+
+def test_fewer_than_two_measured_samples_fail(tmp_path):
+    folder = make_run(tmp_path, [(0.0, 120.0), (0.0, 130.0)])
+    (tmp_path / "slow_sample_1" / "run.log").write_text("Error: no operating point\n")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.summary(mismatch.read_run(folder, 2))

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Yield, f3db spread and worst sample of a mismatch run of the ac bench."""
+"""Yield, f3db spread and worst sample of a mismatch run of the ac bench.
+
+A sample whose log carries a simulator error or was cut before ngspice finished counts as a miss
+and is listed; a missing sample, or a missing or garbled figure in a finished log without an
+error, fails the whole record."""
 
 import argparse
 import math
@@ -11,6 +15,7 @@ GAIN_DB = (-1.0, 1.0)
 F3DB_HZ = (110.0, 200.0)
 FIGURE = re.compile(r"^(gain_db|f3db_hz)\s*=\s*(\S*)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
+FINISHED = "Note: Simulation executed from .control section"
 
 
 class MismatchError(Exception):
@@ -18,30 +23,41 @@ class MismatchError(Exception):
 
 
 def read_sample(path):
-    """gain_db and f3db_hz printed in one run's log."""
+    """gain_db and f3db_hz printed in one run's log, or None where the simulator reported an error
+    or never finished (a log cut by the time limit)."""
     figures = {}
+    failed = False
+    finished = False
     try:
         with open(path) as handle:
             for line in handle:
+                if line.startswith("Error:"):
+                    failed = True
+                if line.startswith(FINISHED):
+                    finished = True
                 match = FIGURE.match(line.strip())
                 if not match:
                     continue
                 name, word = match.groups()
                 if name in figures:
                     raise MismatchError(f"{path}: {name} printed twice")
-                try:
-                    value = float(word)
-                except ValueError:
-                    raise MismatchError(f"{path}: {name} reads {word!r}")
-                if not math.isfinite(value):
-                    raise MismatchError(f"{path}: {name} is not finite")
-                figures[name] = value
+                figures[name] = word
     except OSError as error:
         raise MismatchError(f"cannot read {path}: {error.strerror}")
+    if failed or not finished:
+        return None
+    values = []
     for name in ("gain_db", "f3db_hz"):
         if name not in figures:
             raise MismatchError(f"{path}: no {name}")
-    return figures["gain_db"], figures["f3db_hz"]
+        try:
+            value = float(figures[name])
+        except ValueError:
+            raise MismatchError(f"{path}: {name} reads {figures[name]!r}")
+        if not math.isfinite(value):
+            raise MismatchError(f"{path}: {name} is not finite")
+        values.append(value)
+    return tuple(values)
 
 
 def read_run(folder, count):
@@ -66,30 +82,35 @@ def meets(gain, f3db):
 
 
 def summary(samples):
-    """Yield and f3db statistics; the worst sample is the one nearest a window edge."""
-    if len(samples) < 2:
-        raise MismatchError("at least two samples are needed")
-    f3db = [value for _, value in samples]
+    """Yield and f3db statistics. A sample the simulator failed (None) is a miss and is named; the
+    worst measured sample is the one nearest a window edge."""
+    measured = [(index, sample) for index, sample in enumerate(samples, 1) if sample is not None]
+    if len(measured) < 2:
+        raise MismatchError("at least two measured samples are needed")
+    f3db = [value for _, (_, value) in measured]
     mean = sum(f3db) / len(f3db)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in f3db) / (len(f3db) - 1))
 
-    def room(sample):
-        gain, corner = sample
+    def room(entry):
+        gain, corner = entry[1]
         return min(gain - GAIN_DB[0], GAIN_DB[1] - gain,
                    (corner - F3DB_HZ[0]) / F3DB_HZ[0], (F3DB_HZ[1] - corner) / F3DB_HZ[1])
 
-    worst = min(range(len(samples)), key=lambda index: room(samples[index]))
+    worst, (worst_gain, worst_f3db) = min(measured, key=room)
+    failed = [index for index, sample in enumerate(samples, 1) if sample is None]
     return {
         "samples": len(samples),
-        "met": sum(meets(*sample) for sample in samples),
+        "met": sum(meets(*sample) for _, sample in measured),
+        "failed": len(failed),
+        "failed_samples": " ".join(str(index) for index in failed) or "none",
         "f3db_mean_hz": mean,
         "f3db_sigma_hz": sigma,
         "f3db_sigma_pct": 100 * sigma / mean,
         "f3db_min_hz": min(f3db),
         "f3db_max_hz": max(f3db),
-        "worst_sample": worst + 1,
-        "worst_gain_db": samples[worst][0],
-        "worst_f3db_hz": samples[worst][1],
+        "worst_sample": worst,
+        "worst_gain_db": worst_gain,
+        "worst_f3db_hz": worst_f3db,
     }
 
 
