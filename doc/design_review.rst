@@ -102,9 +102,8 @@ Findings
        moves the offset and the corner but not the gain, and their gate capacitance sits on the
        state lines
      - row mismatch (40 samples at slow); a recorded 200-sample run outside CI
-     - 40 of 40 at slow. The gain spreads by 0.22 dB (sigma, -0.58 to +0.39 dB) and the corner by
-       9.8 Hz around 133 Hz (117 to 156 Hz), so the corner sets the yield. The 200-sample run is not
-       made yet
+     - 40 of 40 at slow on the drawn filter (clean-clone ``.ci/run`` of commit ff5d198). In 200
+       samples: 196 at slow (98%), 169 at slow with 70 C (84.5%); see "Mismatch record" below
    * - Parasitic poles add up along a state line and raise the corner and the overshoot
      - serious
      - Small loop devices and tails; C is set from the simulated f3db (147.7 Hz at tt)
@@ -205,7 +204,8 @@ schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, c
      - None in this stage: the divider sizes stay until the loops are recompensated for larger
        gates. The spread is recorded
      - ``make mismatch``: 200 samples of the ac bench at slow and at slow with 70 C
-     - see "Mismatch record" below
+     - f3db sigma 8.4% at slow and 7.8% at slow with 70 C, lowest samples 107.4 and 98.0 Hz (see
+       "Mismatch record" below)
    * - The plain body repair of the output shift breaks the output at slow (THD 18.7% at m = 10)
      - serious
      - The NMOS-cascode shift above. output_dc sinks its inputs through nfet copies like
@@ -239,15 +239,47 @@ Mismatch record
 ``make mismatch`` runs the ac bench on 200 fixed-seed mismatch samples at slow and at slow with
 70 C, the crossing where f3db is lowest (119.1 Hz nominal), and ``tools/mismatch.py`` gives the
 yield against both rows (gain within 1 dB, f3db within 110 to 200 Hz), the f3db spread and the
-sample nearest a window edge. The divider devices keep their sizes, so the spread is recorded here,
-not cut.
+sample nearest a window edge. A sample whose simulation fails or is cut by the time limit counts as
+a miss and is named. The divider devices keep their sizes, so the spread is recorded here, not cut.
 
-The 200-sample runs on the drawn filter were started but not completed in this stage, so they are
-still on the pending list. What was run is the 40-sample row of ``signoff run signoff/pohsi.toml``
-at slow (CI run of commit a2c0f2e): 38 of 40 samples meet both rows. The f3db of 37 of the 38 that
-met lies between 113.6 and 153.9 Hz with a sigma of 10.1 Hz (7.7%) around 132.0 Hz. The two
-misses read 14 and 17 Hz with up to +32 dB of gain, after ngspice's transient fallback for the
-operating point (design failures, "Mismatch samples lost their operating point").
+Run: the two ``signoff sim`` commands of ``make mismatch`` on commit ff5d198 (drawn integrator,
+ac bench with its 100 ms transient operating point), each with ``-j 8``, summed by
+``tools/mismatch.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (ss, 1.62 V, 0 C)
+     - slow at 70 C
+   * - samples meeting both rows
+     - 196 of 200 (98.0%)
+     - 169 of 200 (84.5%)
+   * - samples the simulator failed, counted as misses
+     - 1 (59)
+     - 0
+   * - f3db mean and sigma (Hz)
+     - 132.0, 11.0 (8.4%)
+     - 119.2, 9.3 (7.8%)
+   * - f3db lowest and highest (Hz)
+     - 107.4 to 172.1
+     - 98.0 to 153.0
+   * - sample nearest a window edge
+     - 49: 107.4 Hz, -0.32 dB
+     - 49: 98.0 Hz, -0.23 dB
+
+Every measured gain at slow lies within -0.73 to +0.79 dB, so the corner sets the yield. The three
+measured misses at slow (samples 49, 82 and 92) read 107.4 to 109.7 Hz. Sample 59's operating point
+was not found: Newton failed, and the 100 ms transient fallback stopped on too small a time step and
+then ran into the 30-minute limit (design failures, "Mismatch samples lost their operating point").
+The 40-sample row of ``signoff run`` uses the first 40 of these seeds and reads 40 of 40 (clean-clone
+``.ci/run`` of commit ff5d198).
+
+At slow with 70 C the whole spread moves down with the nominal corner (mean 119.2 Hz), and 31 of
+200 samples fall under 110 Hz: 84.5% against the 90% that the specification holds at slow, 1.62 V,
+0 C. The specification's mismatch row names no other crossing, so this gates nothing; it is
+recorded as the spread where the corner is lowest, and it is the figure that larger divider devices
+or a higher nominal corner would move.
 
 Planted faults
 --------------

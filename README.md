@@ -32,11 +32,13 @@ of 29 um square, 16.8 pF at typical) and the coefficients come from Io1 : Io2 : 
 
 ## Results
 
-Every figure below is from `signoff run signoff/pohsi.toml` (the CI run of commit a2c0f2e). The
-integrator is drawn and simulated in all three places from its own extracted netlist (Magic's, with
-each n-well's edge capacitance added); the bias block, splitter and output stage are schematics with
-junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
-MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
+Every figure below is from `signoff run signoff/pohsi.toml` (the CI run of commit a2c0f2e). A
+clean-clone `.ci/run` of commit ff5d198, after the ac and step benches got a 100 ms transient
+operating point, reads the same in every row it shares with this table except mismatch: 40 of 40
+where a2c0f2e read 38. The integrator is drawn and simulated in all three places from its own
+extracted netlist (Magic's, with each n-well's edge capacitance added); the bias block, splitter and
+output stage are schematics with junction areas and estimated wire loads. The corners are tt (1.8 V,
+27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -47,7 +49,7 @@ MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
 | THD, 10 Hz at m = 30 (%, stretch at tt) | under 2 at tt | 0.24 | 0.23 | 0.35 |
 | Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.90 | | |
 | Quiescent power, I0 included (nW) | under 100 at tt | 80.1 | 69.1 | 92.2 |
-| Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 38 | |
+| Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 40 | |
 | Step overshoot, I0 step (%) | under 3 | 1.82 | 1.88 | 1.81 |
 | Settling after a 100 us supply ramp (ms) | under 20 | 4.6 | 4.9 | 4.9 |
 | Model f3db against the transistors (%) | within 5 | not built yet | | |
