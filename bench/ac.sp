@@ -23,6 +23,8 @@ hread read 0 vsense 1e9
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(read)
 * Newton can fail on the drawn integrator, most often under mismatch. ngspice then falls back to a
 * transient operating point, which by default runs only 10 us. That transient steps every source on
@@ -31,6 +33,8 @@ save v(read)
 optran 1 1 1 10u 100m 0
 op
 ac dec 50 1 10k
+let response = v(read)
+wrdata ac.txt response
 meas ac gain10 find vdb(read) at=10
 let edge = gain10 - 3
 meas ac corner when vdb(read)=edge fall=1

@@ -23,8 +23,12 @@ hread read 0 vsense 1e9
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 noise v(read) iin dec 20 1 150
+setplot noise1
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let in_pa = inoise_total * 1e12
 let out_pa = onoise_total * 1e3
