@@ -84,6 +84,7 @@ Other jobs, outside CI:
 | `make layout extracted` | draws the integrator (`build/gds/pohsi_integrator.gds`) and writes its extracted netlist with the wells' edge capacitance; `make check` runs it first |
 | `make layout-png` | redraws `doc/pohsi_integrator.png` from the GDS |
 | `make crossings` | the whole filter and every block bench with a row at the eleven crossed corners, four simulations at a time (about 25 minutes); writes `doc/crossings.md` |
+| `make datasheet` | fresh runs of the ac bench at every corner and of thd (m = 10, 30, 100 and 300), noise, step and startup at tt, three at a time (a few minutes); `tools/datasheet.py` draws them into `doc/plots/` |
 | `make mismatch` | 200 mismatch samples of the ac bench at slow and at slow with 70 C, with their yield, f3db sigma and worst sample |
 
 `make check` needs these tools:
@@ -112,6 +113,7 @@ items in `signoff/pending` are not done yet; `make check` prints that list at th
 | `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
 | `tools/junctions.py` | largest forward bias of any MOS source or drain junction, from the junction bench's operating points |
 | `tools/wells.py` | adds each n-well's edge capacitance to Magic's netlist of the drawn integrator (`make extracted`) |
+| `tools/datasheet.py` | the datasheet's plots (`make datasheet`, `doc/plots/`) |
 | `tools/crossings.py`, `tools/mismatch.py` | the crossing table and the mismatch record |
 | `tests/` | tests of the measurements and scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, the crossing table and the drawn integrator's picture |
