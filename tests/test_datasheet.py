@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import struct
 import subprocess
 import sys
@@ -168,6 +169,35 @@ def test_runs_on_different_netlists_refused(tmp_path):
     runs["ac"][2] = str(tmp_path / "schematic")
     assert datasheet.main(arguments(runs, tmp_path / "plots")) == 1
     assert not os.path.exists(tmp_path / "plots" / "ac_magnitude.png")
+
+
+def test_thd_points_in_rising_m_from_either_order(tmp_path):
+    runs = [datasheet.Run(folder, "thd.txt") for folder in make_runs(tmp_path / "runs")["thd"]]
+    for order in (runs, runs[::-1]):
+        modulation, thd = datasheet.thd_points(order)
+        assert list(modulation) == [10, 30, 100, 300]
+        assert list(thd) == [0.19, 0.24, 0.29, 0.34]
+
+
+def test_thd_runs_at_one_m_refused(tmp_path):
+    runs = make_runs(tmp_path / "runs")
+    twin = str(tmp_path / "again" / "tt_mi_30")
+    shutil.copytree(runs["thd"][3], twin)
+    runs["thd"].append(twin)
+    assert datasheet.main(arguments(runs, tmp_path / "plots")) == 1
+
+
+def test_late_failure_leaves_no_plot(tmp_path):
+    # the step run ends before the step goes back, which is found only while drawing
+    runs = make_runs(tmp_path / "runs")
+    path = os.path.join(runs["step"], "step.txt")
+    with open(path) as handle:
+        lines = handle.readlines()
+    with open(path, "w") as handle:
+        handle.writelines(lines[:1001])
+    out = tmp_path / "plots"
+    assert datasheet.main(arguments(runs, out)) == 1
+    assert sorted(os.listdir(out)) == []
 
 
 def test_modulation_index_from_folder():

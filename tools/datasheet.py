@@ -5,7 +5,9 @@ import argparse
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import numpy as np
 
@@ -225,11 +227,19 @@ def save(figure, folder, name):
 
 
 def corner_name(run):
-    return run.corner.split(",")[0].strip()
+    return MI_FOLDER.sub("", os.path.basename(run.folder))
 
 
 def corner_label(run):
-    return run.corner.replace(" C", " \u00b0C")
+    """`slow (ss, 1.62 V, 0 °C, cap high)`: the run folder's corner, then the deck's own line.
+
+    The IP has no resistor, so the kit's resistor corner is left out.
+    """
+    parts = [part.strip() for part in run.corner.split(",")]
+    parts = [part.replace(" C", " \u00b0C") for part in parts if not part.startswith("res ")]
+    if parts[0] == corner_name(run):
+        parts = parts[1:]
+    return f"{corner_name(run)} ({', '.join(parts)})"
 
 
 def names(runs):
@@ -268,34 +278,41 @@ def draw_ac(runs, folder):
     return paths
 
 
-def overlay_thd(axes, modulation, thd, label):
+def overlay_thd(axes, modulation, thd, label, annotate=False):
     """Adds one THD curve against modulation index to the THD plot."""
     modulation = np.asarray(modulation, dtype=float)
     thd = np.asarray(thd, dtype=float)
     if modulation.shape != thd.shape or modulation.size == 0:
         raise DatasheetError(f"{label}: m and THD differ in length or are empty")
     axes.plot(modulation, thd, marker="o", markersize=4, label=label)
+    if not annotate:
+        return
     for m, value in zip(modulation, thd):
         axes.annotate(f"{value:.2f}", (m, value), textcoords="offset points", xytext=(0, 6),
                       ha="center", fontsize=7)
 
 
-def draw_thd(runs, folder, model=None):
-    points = sorted((modulation_index(run.folder), run.figure("thd_pct"), run) for run in runs)
-    modulation = [point[0] for point in points]
-    if len(set(modulation)) != len(modulation):
+def thd_points(runs):
+    """Modulation index and THD of each run, in rising m."""
+    points = sorted(((modulation_index(run.folder), run.figure("thd_pct")) for run in runs),
+                    key=lambda point: point[0])
+    modulation = np.array([point[0] for point in points])
+    if np.any(np.diff(modulation) == 0):
         raise DatasheetError("two THD runs share one modulation index")
+    return modulation, np.array([point[1] for point in points])
+
+
+def draw_thd(runs, folder, model=None):
+    modulation, thd = thd_points(runs)
     corners = {run.corner for run in runs}
     if len(corners) != 1:
         raise DatasheetError("the THD runs are at different corners: " + "; ".join(sorted(corners)))
-    corner = corners.pop()
 
     source = f"Transistors: {common_source(runs)}, {corner_label(runs[0])}."
     if model is not None:
         source += f" Model: {os.path.basename(model[2])}."
     figure, axes = new_figure("THD of a 10 Hz tone", source)
-    overlay_thd(axes, modulation, [point[1] for point in points],
-                f"transistors, {corner_label(runs[0])}")
+    overlay_thd(axes, modulation, thd, f"transistors, {corner_label(runs[0])}", annotate=True)
     if model is not None:
         overlay_thd(axes, model[0], model[1], "model")
     axes.axhline(2, color="0.5", linewidth=0.8, linestyle="--", label="2% limit")
@@ -368,8 +385,9 @@ def draw_startup(run, folder):
     for axes in (top, bottom):
         axes.axvline(settled, color="0.5", linewidth=0.8, linestyle="--")
         axes.grid(True, which="both", linewidth=0.4, color="0.85")
-        axes.legend(fontsize=8, loc="upper right")
         axes.set_ylabel("Current (nA)")
+    top.legend(fontsize=8, loc="upper right")
+    bottom.legend(fontsize=8, loc="lower right")
     bottom.set_xlabel(f"Time (ms), settled within 5% at {settled:.1f} ms (dashed)")
     bottom.set_xlim(0, time[-1])
     return [save(figure, folder, "startup.png")]
@@ -389,7 +407,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        # read everything first, so that a bad input leaves no plot half made
+        # read everything first
         ac = [Run(folder, "ac.txt") for folder in args.ac]
         thd = [Run(folder, "thd.txt") for folder in args.thd]
         noise = Run(args.noise, "noise.txt")
@@ -399,12 +417,21 @@ def main(argv=None):
         if args.model_thd:
             model = (*read_model_thd(args.model_thd), args.model_thd)
 
+        # draw aside and move in only when every plot is drawn
         os.makedirs(args.out, exist_ok=True)
-        paths = draw_ac(ac, args.out)
-        paths += draw_thd(thd, args.out, model)
-        paths += draw_noise(noise, args.out)
-        paths += draw_step(step, args.out)
-        paths += draw_startup(startup, args.out)
+        staging = tempfile.mkdtemp(dir=args.out)
+        try:
+            drawn = draw_ac(ac, staging)
+            drawn += draw_thd(thd, staging, model)
+            drawn += draw_noise(noise, staging)
+            drawn += draw_step(step, staging)
+            drawn += draw_startup(startup, staging)
+            paths = []
+            for path in drawn:
+                paths.append(os.path.join(args.out, os.path.basename(path)))
+                os.replace(path, paths[-1])
+        finally:
+            shutil.rmtree(staging)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
