@@ -114,9 +114,9 @@ crossings:
 DATASHEET := build/datasheet
 DATASHEET_RUNS := thd_m300/thd/tt/mi=300 thd_m100/thd/tt/mi=100 thd_m30/thd/tt/mi=30 thd_m10/thd/tt/mi=10 \
 	ac_slow/ac/slow/- ac_tt/ac/tt/- ac_fast/ac/fast/- startup_tt/startup/tt/- step_tt/step/tt/- \
-	noise_tt/noise/tt/-
+	noise_tt/noise/tt/- model_tt/model/tt/-
 DATASHEET_JOBS ?= 3
-MODEL_THD ?=
+MODEL_THD := $(DATASHEET)/model_thd.txt
 
 define DATASHEET_JOB
 IFS=/; set -- $$1; unset IFS; \
@@ -130,8 +130,9 @@ datasheet: extracted layout-png
 	rm -rf $(DATASHEET)
 	mkdir -p $(DATASHEET)/logs
 	@for run in $(DATASHEET_RUNS); do echo $$run; done | xargs -P $(DATASHEET_JOBS) -n 1 sh -c "$$DATASHEET_JOB" job
+	$(PYTHON) model/pohsi_model.py $(DATASHEET)/model_tt/spec/model/tt/model.json $(MODEL_THD)
 	$(PYTHON) tools/datasheet.py --out doc/plots \
 		--ac $(DATASHEET)/ac_tt/spec/ac/tt $(DATASHEET)/ac_slow/spec/ac/slow $(DATASHEET)/ac_fast/spec/ac/fast \
 		--thd $(foreach m,10 30 100 300,$(DATASHEET)/thd_m$(m)/spec/thd/tt_mi_$(m).0) \
 		--noise $(DATASHEET)/noise_tt/spec/noise/tt --step $(DATASHEET)/step_tt/spec/step/tt \
-		--startup $(DATASHEET)/startup_tt/spec/startup/tt $(if $(MODEL_THD),--model-thd $(MODEL_THD))
+		--startup $(DATASHEET)/startup_tt/spec/startup/tt --model-thd $(MODEL_THD)
