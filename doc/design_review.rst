@@ -107,8 +107,9 @@ Findings
    * - Parasitic poles add up along a state line and raise the corner and the overshoot
      - serious
      - Small loop devices and tails; C is set from the simulated f3db (147.7 Hz at tt)
-     - row stability at every corner (3%); the model's agreement once the model exists
-     - 1.52% worst (slow)
+     - row stability at every corner (3%); row model_agreement, whose model carries each line's
+       delay from a block run at the corner
+     - overshoot 1.88% worst (slow); the model's f3db within -0.43 to +0.02% of the transistors
    * - The crossed corners had no margin
      - moderate
      - The typical corner aims at 148 Hz; the source's leak is gone
@@ -228,10 +229,12 @@ schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, c
      - 13 to 16% at every corner and crossing
    * - A capacitor fault planted after drawing would move nothing that gates
      - moderate
-     - The fault is planted in the schematic and the layout script together, with the model's
-       own f3db row
-     - the fault's run, with the model
-     - not built yet (the model is on the pending list)
+     - The fault (14 MIM units for 10, as if n were 1) is planted in the schematic, and the layout
+       script draws the array from the schematic, so the fault's build rebuilds and re-extracts
+       the cell. The model's own f3db is held by a project row
+     - row model_f3db (135 to 165 Hz at tt, model); fault capacitor_n1 in ``signoff/pohsi.toml``
+     - the model reads 145.5 Hz at tt. With the fault the transistors read 100.4 Hz at tt, so the
+       locked f3db rows fail too once the layout is rebuilt
 
 Mismatch record
 ---------------

@@ -419,3 +419,31 @@ Operating point missed at fast on the drawn cell
    missed point once with its steps 10 ms later, keeps only the last 450 us and checks the state
    again. After the rerun every observed step is back at about 2 mV, as at the points that need
    no rerun.
+
+Model
+-----
+
+Figures in this section are from ``signoff sim signoff/pohsi.toml model --corner C`` on the drawn
+integrator's extracted netlist, or from the model refitted to the runs that command left.
+
+Block laws read from DC sweeps
+   The first model bench took each block's large-signal law from ``dc`` sweeps of its input. At
+   fast the splitter's sweep returned negative phase currents at 1.5, 2.5 and 3.5 nepers and 463 nA
+   where 548 nA was forced, and at tt the integrator's sweep took 11 minutes for 71 points. Cause:
+   Newton fails at most points of the drawn integrator and of the splitter loaded by it, and each
+   failure falls back to a transient operating point, which either takes 100 ms of simulated time or
+   ends in a wrong state. Fix: every law is read from a transient that walks a staircase of
+   0.5 neper steps from -7.5 to 7.5, taking the end of each step. A step the staircase never
+   held fails the bench.
+
+Transconductor law taken from the capacitor voltage
+   To carry the slope factor's rise at large currents, the model took the state in nepers against
+   Vcap - VREF from the integrator's DC sweep as the transconductor's law (n rises from 1.25 at
+   rest to 2.27 at 500 nA). The model's THD at m = 30 then read 1.59% at tt and 1.66% at slow,
+   where the transistors read 0.24 and 0.23%. Cause: the capacitor voltage is not the loop's own
+   variable, because the E-cell's tails are level-shifted, so the bend of the Vcap law is not a
+   bend of the law that the divider and the copies see. The transistors' THD shows that law stays
+   close to the sinh law. Fix: the state stays in nepers of
+   the ideal sinh law with the slope factor at rest, and the block laws are read where the blocks
+   meet (splitter phases, copies into the next X nodes, output current). Without the capacitor law
+   the model reads 0.22% at m = 30 at tt.

@@ -1,6 +1,6 @@
 """pohsi in the companding domain: three Sinh integrators on capacitor states, with block laws."""
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 import json
 
 import numpy as np
@@ -21,7 +21,7 @@ class ModelError(Exception):
 
 @dataclass
 class Law:
-    """Output current of a block path against its input current, from a DC sweep.
+    """Output current of a block path against its input current, from a staircase of DC levels.
 
     The gain (output over input) is interpolated against the log of the input, because the
     phases span six decades.
@@ -57,7 +57,7 @@ class Law:
 
 @dataclass
 class SplitterLaw:
-    """The splitter's phases against the signed input current, from a DC sweep."""
+    """The splitter's phases against the signed input current, from a staircase of DC levels."""
     inputs: np.ndarray
     upper: np.ndarray
     lower: np.ndarray

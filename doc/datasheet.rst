@@ -1,0 +1,313 @@
+pohsi datasheet
+===============
+
+pohsi is a third-order Bessel low-pass filter for SKY130 with a 150 Hz corner and 80 nW of
+quiescent power. It is the anti-alias stage between the sensing front end and the ADC of a
+single-lead ECG channel on a wearable patch. The filter works on currents. Its input is class-AB,
+so the signal can swing to a thousand times the 0.5 nA bias current I0 (a motion artefact, for
+example) while the quiescent power stays where it is. There is no trim, no clock and no logic. The
+corner is set by I0 and the on-chip MIM capacitors alone.
+
+Inside, three Sinh integrators (externally linear, internally non-linear, with weak-inversion PMOS
+translinear loops) are joined by the systematic synthesis of "CMOS Hyperbolic Sine ELIN Filters for
+Low/Audio Frequency Biomedical Applications" (E. Kardoulaki, Imperial College London, 2011),
+sections 3.2.1 and 4.3.
+
+Block diagram
+-------------
+
+::
+
+                  IBIAS (I0 = 0.5 nA)
+                     |
+               +-----v-----+  VREF, PB, NB, Io1 : Io2 : Io3 = 8 : 6 : 13
+               |   bias    |-------------------------------------------------+
+               +-----------+                                                 |
+                                 +------+         +------+         +------+
+  IN --> [ GM splitter ] --u--> | int1 | --x1--> | int2 | --x2--> | int3 | --x3--> [ output ] --> OUT
+                                 | a    |         | k    | <--x3-- | d    |          cascoded
+                                 +--^---+         +------+         +--^---+          mirrors
+                                    | x1 (loss)                       | x3 (loss)
+
+The splitter turns the input current into two phases whose product is fixed, so each phase stays
+positive at any input. Each integrator holds its state as the voltage of a 10-unit MIM capacitor
+returned to VREF, and the output stage subtracts the last state's phases into OUT.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - substrate and every NMOS body
+   * - IBIAS
+     - current input
+     - I0 = 0.5 nA flowing in, into an NMOS diode that sits 0.17 to 0.31 V above VSS
+   * - IN
+     - current input
+     - signal current, positive flowing in, with no DC component
+   * - OUT
+     - current output
+     - filtered current, positive flowing out, into a node held near 0.9 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - I0 into IBIAS
+     - 0.5 nA
+     - sets the corner, which scales with I0 over VT
+   * - I0 and IN source impedance
+     - at least 1 TOhm in parallel with at most 1 pF
+     - as simulated (a cascoded nanoamp source)
+   * - Output load
+     - 0.9 V behind 100 kOhm in parallel with 1 pF
+     - as simulated
+   * - Input amplitude
+     - modulation index (peak input over I0) up to 1000 at tt, 500 at slow
+     - THD 0.50% and 0.99% there (transistors)
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM
+low). The worst crossing is the worst of eleven crossed corners (ss and ff at the other end of
+temperature and supply, sf and fs at both ends, tt at both ends, MIM paired against the
+transistors), with the crossing named. Transistor figures are on the schematic netlists of the
+bias block, splitter and output stage (with junction areas and estimated wire loads) and on the
+drawn integrator's extracted netlist (Magic's, with each n-well's edge capacitance) in all three
+places.
+
+Runs: (1) ``signoff run signoff/pohsi.toml``, CI run of commit a2c0f2e, with the same figures in a
+clean-clone ``.ci/run`` of commit ff5d198 (mismatch there read 40 of 40). (2) ``make crossings``
+at commit 162cc03 (``doc/crossings.md``); the output stage's cascode bias was widened after it and
+only ``output_dc`` was rerun at the crossings. (3) ``signoff sim signoff/pohsi.toml thd --at mi=M``
+at commit f29cdd1, whose netlists are those of ff5d198. (4) ``signoff sim signoff/pohsi.toml model
+--corner C`` at commit f29cdd1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 9 9 9 19 10
+
+   * - Parameter
+     - Specification
+     - tt
+     - slow
+     - fast
+     - Worst crossing
+     - Source, run
+   * - Passband gain at 10 Hz (dB)
+     - 0 +- 1
+     - -0.027
+     - -0.075
+     - 0.005
+     - -0.073 (sf, 1.62 V, 0 C)
+     - transistors (1), (2)
+   * - -3 dB frequency (Hz)
+     - 135 to 165 at tt, 110 to 200
+     - 145.8
+     - 132.1
+     - 156.4
+     - 119.1 (ss, 1.62 V, 70 C), 173.4 (ff, 1.62 V, 0 C)
+     - transistors (1), (2)
+   * - Rejection of 1.5 kHz against 10 Hz, transient (dB)
+     - 45 at tt, 40
+     - 61.4
+     - 64.7
+     - 59.7
+     - not run
+     - transistors (1)
+   * - THD, 10 Hz at m = 10 (%)
+     - under 2
+     - 0.19
+     - 0.13
+     - 0.32
+     - 0.33 (ff, 1.98 V, 70 C, MIM high)
+     - transistors (1), (2)
+   * - THD, 10 Hz at m = 30 (%)
+     - under 2 at tt (stretch)
+     - 0.24
+     - 0.23
+     - 0.35
+     - 0.38 (ff, 1.98 V, 70 C, MIM high)
+     - transistors (1), (2)
+   * - THD, 10 Hz at m = 300 / 500 / 1000 (%)
+     -
+     - 0.34 / - / 0.50
+     - 0.48 / 0.99 / -
+     - not run
+     - not run
+     - transistors (3)
+   * - Input-referred noise, 1 to 150 Hz (pA rms)
+     - under 5 at tt
+     - 1.90
+     -
+     -
+     -
+     - transistors, .noise (1)
+   * - Quiescent power, I0 included (nW)
+     - under 100 at tt
+     - 80.1
+     - 69.1
+     - 92.2
+     - 93.7 (fs, 1.98 V, 70 C)
+     - transistors (1), (2)
+   * - Step overshoot, I0 step (%)
+     - under 3
+     - 1.82
+     - 1.88
+     - 1.81
+     - 2.17 (ff, 1.62 V, 0 C)
+     - transistors (1), (2)
+   * - Settling after a 100 us supply ramp (ms)
+     - under 20
+     - 4.6
+     - 4.9
+     - 4.9
+     - 5.9 (ss, 1.62 V, 70 C)
+     - transistors (1), (2)
+   * - Mismatch runs meeting gain and corner
+     - 36 of 40 at slow
+     -
+     - 40 of 40
+     -
+     -
+     - transistors (1)
+   * - -3 dB frequency (Hz)
+     - 135 to 165 at tt (project row)
+     - 145.5
+     - 132.1
+     - 155.7
+     -
+     - model (4)
+   * - Model against transistors, -3 dB frequency (%)
+     - within 5
+     - -0.20
+     - +0.02
+     - -0.43
+     -
+     - model (4)
+   * - THD, 10 Hz at m = 10 / 30 (%)
+     -
+     - 0.20 / 0.22
+     - 0.18 / 0.23
+     - 0.26 / 0.26
+     -
+     - model (4)
+   * - Input-referred noise, 1 to 150 Hz (pA rms)
+     -
+     - 1.70
+     - 1.67
+     - 1.76
+     -
+     - model (4)
+   * - Dynamic range (dB)
+     - 80 at tt (stretch)
+     - at least 106.3
+     -
+     -
+     -
+     - model (4)
+
+The dynamic range is the rms input at 2% THD over the integrated quiescent input noise. The model's
+THD at tt is still 0.35% at m = 1000, the top of its measured block laws, so the figure is taken at
+m = 1000 and is a lower bound. At slow the model reaches 2% at m = 521, and the transistors read
+0.99% at m = 500.
+
+Curves
+------
+
+Every plot is made by ``make datasheet`` (``tools/datasheet.py``) from fresh runs of the benches
+named in its footnote, on the netlists described above.
+
+.. image:: plots/ac_magnitude.png
+
+.. image:: plots/ac_group_delay.png
+
+At low frequency the group delay is about 2.35 ms at tt, 2.57 ms at slow and 2.23 ms at fast.
+
+.. image:: plots/thd.png
+
+The transistors are simulated at m = 10, 30, 100 and 300; the model's curve runs from m = 10 to
+1000 at tt.
+
+.. image:: plots/noise.png
+
+.. image:: plots/step.png
+
+.. image:: plots/startup.png
+
+The start-up plot shows the supply current (the sum of every bias branch) and the output current
+after VDD and I0 ramp up together in 100 us.
+
+Drawn integrator
+----------------
+
+One Sinh integrator is drawn (27,275 um2, ``layout/pohsi_integrator.py``). It passes the kit's
+KLayout DRC, Magic's full DRC and netgen LVS in ``signoff run signoff/pohsi_integrator.toml``. The
+bias block, splitter and output stage are not drawn.
+
+.. image:: pohsi_integrator.png
+
+Mismatch
+--------
+
+200 fixed-seed mismatch samples of the ac bench on the drawn filter (``make mismatch``, commit
+ff5d198) give these yields against the gain and corner rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 16 14 28
+
+   * - Corner
+     - Yield
+     - f3db mean (Hz)
+     - Sigma
+     - Range (Hz)
+   * - slow (ss, 1.62 V, 0 C)
+     - 196 of 200
+     - 132.0
+     - 8.4%
+     - 107.4 to 172.1
+   * - slow at 70 C, the lowest crossing
+     - 169 of 200
+     - 119.2
+     - 7.8%
+     - 98.0 to 153.0
+
+One sample at slow found no operating point and counts as a miss. The specification's yield row
+covers slow at 1.62 V and 0 C only.
+
+Limits of this datasheet
+------------------------
+
+- Two project rows are not met at the crossing sf, 1.62 V, 0 C: the X-node sinks of the splitter
+  (x_node_margin, -0.034 V) and the headroom bench's sink window (headroom_margin, -0.018 V). Every
+  specification row is met there. Three recorded attempts to lift the X nodes failed elsewhere.
+- ngspice's devices make no noise in a transient, so the THD, step and start-up runs are
+  noiseless, and the noise figures come from .noise at the operating point alone.
+- Rejection, the step's VREF excursion and the model were not run at the crossings.
+- The model's THD is within 0.1 percentage point of the transistors' at m = 10 and 30 at every
+  corner, and runs low at large m at tt (0.35% against 0.50% at m = 1000). Its noise is 10% under
+  the transistors' at tt.

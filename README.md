@@ -52,8 +52,14 @@ output stage are schematics with junction areas and estimated wire loads. The co
 | Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 40 | |
 | Step overshoot, I0 step (%) | under 3 | 1.82 | 1.88 | 1.81 |
 | Settling after a 100 us supply ramp (ms) | under 20 | 4.6 | 4.9 | 4.9 |
-| Model f3db against the transistors (%) | within 5 | not built yet | | |
-| Dynamic range (dB, stretch, model) | 80 | not built yet | | |
+| Model f3db against the transistors (%) | within 5 | -0.20 | +0.02 | -0.43 |
+| Dynamic range (dB, stretch, model) | 80 at tt | at least 106.3 | | |
+
+The last two rows are from the model bench (`signoff sim signoff/pohsi.toml model --corner C` at
+commit f29cdd1). The model's own f3db is 145.5 / 132.1 / 155.7 Hz and its THD at m = 10 is 0.20 /
+0.18 / 0.26% (tt / slow / fast). Its THD at tt stays under 2% up to m = 1000, the top of its block
+laws, so the dynamic range is quoted there as a lower bound. The datasheet (`doc/datasheet.rst`)
+has every figure with its run, the plots and what was not run.
 
 The locked processes at their other ends give 119.1 Hz (slow at 70 C) and 173.4 and 155.7 Hz (fast
 at 1.62 V, 0 and 70 C). The crossed corners are in `doc/crossings.md`. The project's own rows
@@ -84,7 +90,7 @@ Other jobs, outside CI:
 | `make layout extracted` | draws the integrator (`build/gds/pohsi_integrator.gds`) and writes its extracted netlist with the wells' edge capacitance; `make check` runs it first |
 | `make layout-png` | redraws `doc/pohsi_integrator.png` from the GDS |
 | `make crossings` | the whole filter and every block bench with a row at the eleven crossed corners, four simulations at a time (about 25 minutes); writes `doc/crossings.md` |
-| `make datasheet` | fresh runs of the ac bench at every corner and of thd (m = 10, 30, 100 and 300), noise, step and startup at tt, three at a time (a few minutes); `tools/datasheet.py` draws them into `doc/plots/` |
+| `make datasheet` | fresh runs of the ac bench at every corner and of thd (m = 10, 30, 100 and 300), noise, step, startup and the model at tt, three at a time (a few minutes); the model's THD curve from m = 10 to 1000; `tools/datasheet.py` draws them into `doc/plots/` |
 | `make mismatch` | 200 mismatch samples of the ac bench at slow and at slow with 70 C, with their yield, f3db sigma and worst sample |
 
 `make check` needs these tools:
@@ -95,7 +101,7 @@ Other jobs, outside CI:
 | ngspice 45 | every simulation, called by signoff |
 | SKY130 PDK at `$PDK_ROOT` (sky130A) | device models |
 | KLayout's Python module (`$PYTHON_EXE`), Magic, netgen | the integrator's layout script, and DRC, LVS and extraction through signoff |
-| Python 3 with numpy, scipy, pytest, matplotlib | measurements of the transient benches and their tests (`requirements.txt`) |
+| Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make check`. signoff's last line is
 its verdict, and only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the
@@ -113,10 +119,11 @@ items in `signoff/pending` are not done yet; `make check` prints that list at th
 | `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
 | `tools/junctions.py` | largest forward bias of any MOS source or drain junction, from the junction bench's operating points |
 | `tools/wells.py` | adds each n-well's edge capacitance to Magic's netlist of the drawn integrator (`make extracted`) |
+| `model/` | the Python model (`pohsi_model.py`), its command bench (`bench.py`, bench `model`) and the block decks it runs (`decks/`) |
 | `tools/datasheet.py` | the datasheet's plots (`make datasheet`, `doc/plots/`) |
 | `tools/crossings.py`, `tools/mismatch.py` | the crossing table and the mismatch record |
 | `tests/` | tests of the measurements and scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, the crossing table and the drawn integrator's picture |
+| `doc/` | the datasheet and its plots, design review table, design failures, the crossing table and the drawn integrator's picture |
 
 The benches drive IN and IBIAS through 1 TOhm in parallel with 1 pF, the output of a cascoded
 nanoamp source, and load OUT with 0.9 V behind 100 kOhm and 1 pF.
