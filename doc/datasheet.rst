@@ -103,8 +103,9 @@ Runs: (1) ``signoff run signoff/pohsi.toml``, CI run of commit a2c0f2e, with the
 clean-clone ``.ci/run`` of commit ff5d198 (mismatch there read 40 of 40). (2) ``make crossings``
 at commit 162cc03 (``doc/crossings.md``); the output stage's cascode bias was widened after it and
 only ``output_dc`` was rerun at the crossings. (3) ``signoff sim signoff/pohsi.toml thd --at mi=M``
-at commit f29cdd1, whose netlists are those of ff5d198. (4) ``signoff sim signoff/pohsi.toml model
---corner C`` at commit f29cdd1.
+at commit f29cdd1 and ``make datasheet`` at commit 8d05c63 (m = 300 at tt), both on the netlists
+of ff5d198. (4) ``signoff sim signoff/pohsi.toml model --corner C`` at commit f29cdd1, with the same
+figures at tt in ``make datasheet`` at commit 8d05c63.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +232,7 @@ at commit f29cdd1, whose netlists are those of ff5d198. (4) ``signoff sim signof
      - model (4)
 
 The dynamic range is the rms input at 2% THD over the integrated quiescent input noise. The model's
-THD at tt is still 0.35% at m = 1000, the top of its measured block laws, so the figure is taken at
+THD at tt is still 0.37% at m = 1000, the top of its measured block laws, so the figure is taken at
 m = 1000 and is a lower bound. At slow the model reaches 2% at m = 521, and the transistors read
 0.99% at m = 500.
 
@@ -239,7 +240,8 @@ Curves
 ------
 
 Every plot is made by ``make datasheet`` (``tools/datasheet.py``) from fresh runs of the benches
-named in its footnote, on the netlists described above.
+named in its footnote, on the netlists described above. The committed plots are from the run at
+commit 8d05c63.
 
 .. image:: plots/ac_magnitude.png
 
@@ -309,5 +311,5 @@ Limits of this datasheet
   noiseless, and the noise figures come from .noise at the operating point alone.
 - Rejection, the step's VREF excursion and the model were not run at the crossings.
 - The model's THD is within 0.1 percentage point of the transistors' at m = 10 and 30 at every
-  corner, and runs low at large m at tt (0.35% against 0.50% at m = 1000). Its noise is 10% under
+  corner, and runs low at large m at tt (0.37% against 0.50% at m = 1000). Its noise is 10% under
   the transistors' at tt.

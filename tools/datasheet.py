@@ -310,14 +310,15 @@ def draw_thd(runs, folder, model=None):
 
     source = f"Transistors: {common_source(runs)}, {corner_label(runs[0])}."
     if model is not None:
-        source += f" Model: {os.path.basename(model[2])}."
+        source += " Model: model/pohsi_model.py."
     figure, axes = new_figure("THD of a 10 Hz tone", source)
     overlay_thd(axes, modulation, thd, f"transistors, {corner_label(runs[0])}", annotate=True)
     if model is not None:
         overlay_thd(axes, model[0], model[1], "model")
     axes.axhline(2, color="0.5", linewidth=0.8, linestyle="--", label="2% limit")
     axes.set_xscale("log")
-    axes.set_xlim(7, 400)
+    top = max(modulation.max(), model[0].max()) if model is not None else modulation.max()
+    axes.set_xlim(7, 1.4 * top)
     axes.set_ylim(bottom=0)
     axes.set_xlabel("Modulation index m (peak input over I0)")
     axes.set_ylabel("THD (%)")
