@@ -99,13 +99,13 @@ bias block, splitter and output stage (with junction areas and estimated wire lo
 drawn integrator's extracted netlist (Magic's, with each n-well's edge capacitance) in all three
 places.
 
-Runs: (1) ``signoff run signoff/pohsi.toml``, CI run of commit a2c0f2e, with the same figures in a
-clean-clone ``.ci/run`` of commit ff5d198 (mismatch there read 40 of 40). (2) ``make crossings``
+Runs: (1) ``signoff run --release signoff/pohsi.toml`` at commit eb837bd, which ends SIGNOFF
+PASS. (2) ``make crossings``
 at commit 162cc03 (``doc/crossings.md``); the output stage's cascode bias was widened after it and
 only ``output_dc`` was rerun at the crossings. (3) ``signoff sim signoff/pohsi.toml thd --at mi=M``
 at commit f29cdd1 and ``make datasheet`` at commit 8d05c63 (m = 300 at tt), both on the netlists
-of ff5d198. (4) ``signoff sim signoff/pohsi.toml model --corner C`` at commit f29cdd1, with the same
-figures at tt in ``make datasheet`` at commit 8d05c63.
+of ff5d198. (4) the model bench in run (1), which makes its own block runs and whole-filter .ac at each
+corner; ``make datasheet`` at commit 8d05c63 gave the same figures at tt.
 
 .. list-table::
    :header-rows: 1

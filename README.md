@@ -32,10 +32,8 @@ of 29 um square, 16.8 pF at typical) and the coefficients come from Io1 : Io2 : 
 
 ## Results
 
-Every figure below is from `signoff run signoff/pohsi.toml` (the CI run of commit a2c0f2e). A
-clean-clone `.ci/run` of commit ff5d198, after the ac and step benches got a 100 ms transient
-operating point, reads the same in every row it shares with this table except mismatch: 40 of 40
-where a2c0f2e read 38. The integrator is drawn and simulated in all three places from its own
+Every figure below is from `signoff run --release signoff/pohsi.toml` at commit eb837bd, which
+ends SIGNOFF PASS. The integrator is drawn and simulated in all three places from its own
 extracted netlist (Magic's, with each n-well's edge capacitance added); the bias block, splitter and
 output stage are schematics with junction areas and estimated wire loads. The corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
@@ -55,8 +53,8 @@ output stage are schematics with junction areas and estimated wire loads. The co
 | Model f3db against the transistors (%) | within 5 | -0.20 | +0.02 | -0.43 |
 | Dynamic range (dB, stretch, model) | 80 at tt | at least 106.3 | | |
 
-The last two rows are from the model bench (`signoff sim signoff/pohsi.toml model --corner C` at
-commit f29cdd1). The model's own f3db is 145.5 / 132.1 / 155.7 Hz and its THD at m = 10 is 0.20 /
+The last two rows are from the model bench, whose block runs and whole-filter .ac it makes itself
+at each corner. The model's own f3db is 145.5 / 132.1 / 155.7 Hz and its THD at m = 10 is 0.20 /
 0.18 / 0.26% (tt / slow / fast). Its THD at tt stays under 2% up to m = 1000, the top of its block
 laws, so the dynamic range is quoted there as a lower bound. The datasheet (`doc/datasheet.rst`)
 has every figure with its run, the plots and what was not run.
@@ -104,8 +102,11 @@ Other jobs, outside CI:
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make check`. signoff's last line is
-its verdict, and only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the
-items in `signoff/pending` are not done yet; `make check` prints that list at the end.
+its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
+`signoff/pohsi.toml` and `signoff/pohsi_integrator.toml`. On `signoff/pohsi_crossings.toml` it ends
+SIGNOFF OPEN, because two project rows stay unmet at sf, 1.62 V, 0 C (x_node_margin, -0.034 V, and
+headroom_margin, -0.018 V). Three recorded attempts (`doc/attempts/`) leave them out of reach, and
+they stand in `signoff/pending`, which `make check` prints at the end.
 
 ## Layout of the repository
 
