@@ -58,8 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Newton can fail on the drawn integrator; the transient fallback then runs 100 ms, not 10 us,
-* so that it ends settled.
+* should Newton fail, the transient fallback runs 100 ms, not 10 us, so that it ends settled
 optran 1 1 1 10u 100m 0
 
 * response to the phase difference
