@@ -447,3 +447,11 @@ Transconductor law taken from the capacitor voltage
    the ideal sinh law with the slope factor at rest, and the block laws are read where the blocks
    meet (splitter phases, copies into the next X nodes, output current). Without the capacitor law
    the model reads 0.22% at m = 30 at tt.
+
+Dynamic range read at the top of the model's range
+   The stretch row on dynamic range asks for the rms input at 2% THD. At tt the model's THD is
+   0.37% at m = 1000, and its block laws end near m = 1800 (phases of 900 nA), so the 2% point is
+   not reached. The bench prints dr_db at m = 1000 with dr_thd_reached = 0, which is a lower bound:
+   106.3 dB, over the row's 80 dB. The transistors read 0.50% at m = 1000 at tt. Not mended: a
+   larger m would leave the range where the integrator's copies were measured, and at slow they
+   already collapse above about 330 nA (the model reaches 2% there at m = 521).

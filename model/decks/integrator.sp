@@ -16,6 +16,8 @@ xbiasn vdd 0 nbn vrefn pbn ion1 ion2 ion3 pohsi_bias
 * temperature probe
 btemp temp 0 v=temper
 
+* Ideal sinks drive the X nodes, so each X node lacks the drain of one copy pair that the filter
+* puts there; its 150 fF MIM dominates that node.
 * integrator under test on Io1
 * Input phases keep their geometric mean at 0.5 nA, u_U = 0.5 nA exp(p) and u_L = 0.5 nA exp(-p).
 vp1 p1 0 0

@@ -15,6 +15,8 @@ vio3 vdd io3 0
 * phases sunk from IU and IL, IU = 0.5 nA exp(pu) and IL = 0.5 nA exp(pl)
 * The caps stand in for the copies' drains.
 * staircases of 0.5 neper steps from -7.5 to 7.5, each held 2 ms, first IU and then IL
+* A mirror input node of about 0.2 pF settles in 2 ms only above about 20 pA (n VT C / I), so the
+* lowest steps of a starved phase are not settled; they carry too little current to move the output.
 vpu pu 0 pwl(
 + 0m 0 2m 0 7m -7.5 9m -7.5 9.05m -7 11.05m -7 11.1m -6.5 13.1m -6.5
 + 13.15m -6 15.15m -6 15.2m -5.5 17.2m -5.5 17.25m -5 19.25m -5 19.3m -4.5 21.3m -4.5

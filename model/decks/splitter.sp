@@ -11,7 +11,8 @@ xbias vdd 0 nb vref pb io1 io2 io3 pohsi_bias
 vio3 vdd io3 0
 
 * input, 1 TOhm || 1 pF, IN = 1 nA sinh(p)
-* a staircase of 0.5 neper steps from -7.5 to 7.5, each held 5 ms
+* a staircase of 0.5 neper steps from -7.5 to 7.5, each held 5 ms, five time constants of the
+* lossy integrator 1 that loads the phases; a starved phase under about 10 pA may not settle
 vp p 0 pwl(
 + 0m 0 2m 0 12m -7.5 17m -7.5 17.05m -7 22.05m -7 22.1m -6.5 27.1m -6.5
 + 27.15m -6 32.15m -6 32.2m -5.5 37.2m -5.5 37.25m -5 42.25m -5 42.3m -4.5 47.3m -4.5
