@@ -26,12 +26,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(read)
-* Newton can fail on the drawn integrator, most often under mismatch. ngspice then falls back to a
-* transient operating point, which by default runs only 10 us. That transient steps every source on
-* at once and settles far slower than the start-up bench's power-up: at 30 ms some mismatch samples
-* at slow were still far off (14 Hz), and 100 ms reads the same as 300 ms.
+* tools/settled.py starts Newton from this corner's nominal solution, which converges under
+* mismatch too. Should it still miss, ngspice's transient fallback must run long enough to settle:
+* its default 10 us can leave a wrong state, and 100 ms reads the same as 300 ms.
 optran 1 1 1 10u 100m 0
-op
 ac dec 50 1 10k
 let response = v(read)
 wrdata ac.txt response

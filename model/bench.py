@@ -4,13 +4,14 @@ import argparse
 import os
 from pathlib import Path
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import pohsi_model as model  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -21,7 +22,6 @@ DECKS = {
     "filter": ROOT / "bench/ac.sp",
 }
 FIT_HZ = (1.0, 300.0)
-DONE = "Note: Simulation executed from .control section"
 
 
 class BenchError(Exception):
@@ -32,18 +32,10 @@ class BenchError(Exception):
 
 def simulate(name, folder, header, netlist):
     """Runs one deck with the corner's models and cells; any ngspice error stops the bench."""
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = DECKS[name].read_text().splitlines()
-    deck = [lines[0], f".include {header}", f".include {netlist}", *lines[1:]]
-    (folder / f"{name}.cir").write_text("\n".join(deck) + "\n")
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors or DONE not in text:
-        raise BenchError(f"{name}: ngspice failed ({errors[0] if errors else 'exit ' + str(result.returncode)})")
-    return text
+    try:
+        return spice.run(DECKS[name], folder, name, header, netlist)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def table(path):

@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import settled  # noqa: E402
+import spice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# nodesets from an operating point
+
+def test_nodesets_keep_node_voltages_only():
+    lines = spice.nodesets((CASES / "rest_listing.txt").read_text())
+    assert lines == [
+        ".nodeset v(ibias)=3.1327682043e-01",
+        ".nodeset v(in)=4.0749217826e-01",
+        ".nodeset v(xdut.vref)=4.2068169936e-01",
+        ".nodeset v(xdut.xint1.vcap)=4.2064627212e-01",
+    ]
+
+
+def test_nodesets_keep_the_sign():
+    assert spice.nodesets("xdut.vcap = -1.5e-01\n") == [".nodeset v(xdut.vcap)=-1.5000000000e-01"]
+
+
+@pytest.mark.parametrize("listing", ["", "vdd#branch = 1e-9\n", "xdut.vref = 0.4x\n", "xdut.vref 0.42\n"])
+def test_nodesets_refuse_an_empty_or_garbled_listing(listing):
+    with pytest.raises(spice.SpiceError):
+        spice.nodesets(listing)
+
+
+# figures a deck echoes
+
+def test_figures_in_order_and_meas_lines_left_out():
+    output = "gain10              =  -1.63e-01\ngain_db = -0.16301\nf3db_hz = 120.324\nwindow_met = 1\n"
+    assert spice.figures(output) == [("gain_db", "-0.16301"), ("f3db_hz", "120.324"), ("window_met", "1")]
+
+
+def test_figures_refuse_a_value_that_is_not_a_number():
+    with pytest.raises(spice.SpiceError):
+        spice.figures("f3db_hz = 14x.5\n")
+
+
+# the rest deck
+
+def test_rest_deck_keeps_the_circuit_and_the_fallback(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\n.control\noptran 1 1 1 10u 100m 0\nac dec 5 1 10\n.endc\n.end\n")
+    text = settled.rest_deck(deck, tmp_path).read_text().splitlines()
+    assert text[:2] == ["title", "r1 a 0 1k"]
+    assert "optran 1 1 1 10u 100m 0" in text and "op" in text and "print all > rest.txt" in text
+    assert not any(line.startswith("ac ") for line in text)
+
+
+def test_rest_deck_needs_a_control_section(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\n.end\n")
+    with pytest.raises(spice.SpiceError):
+        settled.rest_deck(deck, tmp_path)
+
+
+def test_run_fails_on_a_missing_deck(tmp_path):
+    with pytest.raises(OSError):
+        spice.run(tmp_path / "none.sp", tmp_path, "none", "header.spice", "cells.spice")
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\nv1 a 0 1\n.control\nmeas op nothing find v(b)\n.endc\n.end\n")
+    (tmp_path / "header.spice").write_text("* none\n")
+    (tmp_path / "cells.spice").write_text("* none\n")
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "deck", tmp_path / "header.spice", tmp_path / "cells.spice")

@@ -1,0 +1,75 @@
+"""Runs a whole-filter deck from the operating point of its own corner with mismatch switched off.
+
+Newton fails on most mismatch samples of the drawn filter, and ngspice's transient fallback then
+costs about 30 s of CPU a run. Started from the nominal solution of the same corner, which sits
+within about 10 mV of every sample's, Newton converges in a few iterations. The nominal operating
+point itself keeps the deck's own fallback (optran), so a corner where Newton fails nominally still
+settles. The deck then runs unchanged with those nodesets, and its figures are passed on.
+"""
+
+import argparse
+import os
+from pathlib import Path
+import sys
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+NOMINAL = ".param MC_MM_SWITCH=0"
+
+
+def rest_deck(deck, folder):
+    """The deck's circuit with a control section that takes the operating point alone."""
+    lines = Path(deck).read_text().splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip().lower() == ".control")
+    except StopIteration:
+        raise spice.SpiceError(f"{deck} has no control section") from None
+    fallback = [line for line in lines[start:] if line.strip().lower().startswith("optran")]
+    control = [".control", "set num_threads=1", *fallback, "op", "print all > rest.txt", ".endc", ".end"]
+    path = Path(folder) / "rest.sp"
+    path.write_text("\n".join(lines[:start] + control) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    args = parser.parse_args(argv)
+    if not (args.folder and args.header and args.netlist):
+        parser.error("needs a run folder, the corner's header and its netlist")
+    folder = Path(args.folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # nominal operating point of this corner
+        rest = rest_deck(args.deck, folder)
+        spice.run(rest, folder, "rest", args.header, args.netlist, extra=[NOMINAL])
+        listing = folder / "rest.txt"
+        if not listing.is_file():
+            raise spice.SpiceError("the nominal operating point was not written")
+        (folder / "rest.nodeset").write_text("\n".join(spice.nodesets(listing.read_text())) + "\n")
+
+        # the deck itself, with this run's mismatch
+        output = spice.run(args.deck, folder, "deck", args.header, args.netlist,
+                           extra=[".include rest.nodeset"])
+        found = spice.figures(output)
+    except (spice.SpiceError, OSError) as error:
+        print(f"settled: {error}", file=sys.stderr)
+        return 1
+    if not found:
+        print("settled: the deck printed no figure", file=sys.stderr)
+        return 1
+    if "Transient op started" in output:
+        print("settled: Newton missed even from the nominal solution; the deck's fallback settled it",
+              file=sys.stderr)
+    for name, value in found:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
