@@ -20,15 +20,26 @@ LAYERS = {
 }
 
 # Floorplan: rows from top to bottom, each a list of wells (PMOS) or groups (NMOS).
-# A well is (net, first column, [device names]). "dummy" is an off device beside its neighbour,
-# and "|" moves to the next column. The top row's wells set the columns, so that each divider's
-# and E-cell's tail and shifter sit under its well and the loop wires stay short.
+# A well is (net, first column, [device names]). Every well starts with a tap. "dummy" is an off
+# device beside its neighbour, "tap" is one more well tap, and "|" moves to the next column. The
+# top row's wells set the columns, so that each divider's and E-cell's tail and shifter sit under
+# its well and the loop wires stay short. A device named in two wells is split evenly between
+# them, as parallel fingers.
+# A "mirror" row repeats the row above reflected about that row's centre line, so the two loop
+# rows form one common-centroid array: U and L swap sides of B from one row to the next, and every
+# divider and E-cell device has its centroid at the middle of the array.
+# The E-cell halves get a tap at each end instead of dummies, which makes each half symmetric in
+# its own well. Dummies there added 14 fF to sl and su and took the E-cell tail loop to 25%
+# overshoot at fast.
+LOOPS = [("sau", 0, ["dummy", "xa1u", "xa2u", "dummy"]),
+         ("sl", 1, ["xq1", "xq2", "tap"]),
+         ("sb", 2, ["dummy", "xb1", "xb2", "dummy"]),
+         ("su", 3, ["xq4", "xq3", "tap"]),
+         ("sal", 4, ["dummy", "xa1l", "xa2l", "dummy"])]
+
 FLOORPLAN = [
-    ("p", [("sau", 0, ["dummy", "xa1u", "xa2u", "dummy"]),
-           ("sl", 1, ["xq1", "xq2"]),
-           ("sb", 2, ["dummy", "xb1", "xb2", "dummy"]),
-           ("su", 3, ["xq4", "xq3"]),
-           ("sal", 4, ["dummy", "xa1l", "xa2l", "dummy"])]),
+    ("p", LOOPS),
+    ("mirror", LOOPS),
     ("p", [("gau", 0, ["xlsau"]), ("gl", 1, ["xls1"]), ("gb", 2, ["xlsb"]), ("gu", 3, ["xls2"]),
            ("gal", 4, ["xlsal"])]),
     ("p", [("VDD", 0, ["xtau", "xpau", "|", "xt1", "xp1", "|", "xtb", "xpb", "xpcas", "|",
@@ -56,6 +67,7 @@ TRACK_PITCH = 0.50
 TRACK_WIDTH = 0.30
 STRAP = 0.26
 TRUNK_PITCH = 0.90
+TRUNK_BERTH = 2.0
 TRUNK_WIDTH = 0.40
 MIM_GAP = 2.0
 MIM_STRAP = 0.60
@@ -110,8 +122,13 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(CELL)
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.axis = None
+
+    def flip(self, x):
+        return x if self.axis is None else 2 * self.axis - x
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = self.flip(x0), self.flip(x1)
         box = db.Box(round(snap(min(x0, x1)) * 1000), round(snap(min(y0, y1)) * 1000),
                      round(snap(max(x0, x1)) * 1000), round(snap(max(y0, y1)) * 1000))
         self.top.shapes(self.index[layer]).insert(box)
@@ -120,7 +137,7 @@ class Drawing:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
-        trans = db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))
+        trans = db.Trans(round(snap(self.flip(x)) * 1000), round(snap(y) * 1000))
         self.top.shapes(self.index[layer]).insert(db.Text(text, trans))
 
 
@@ -198,6 +215,8 @@ class Row:
             left = max(self.cursor + SPACE, start if start is not None else -1e9)
             self.tap(left, width, tap_net)
             x0 = left - TAP_X[0]
+        elif x0 + span - self.taps[-1][1] > TAP_REACH:
+            x0 = self.tap(self.cursor + SPACE, width, tap_net) + SPACE
         self.cursor = self.unit(x0, count, width, length, drain, gate, source)
         self.actives.append((x0, self.cursor))
         if span > UNIT_MAX:
@@ -219,11 +238,11 @@ class Row:
             if worst > TAP_REACH:
                 raise SystemExit(f"diffusion at {x0:.2f} to {x1:.2f} is {worst:.2f} um from a tap")
 
-    def device(self, name, device, tap_net, start=None):
+    def device(self, name, device, tap_net, start=None, share=1):
         drain, gate, source, body = device["nodes"]
         if body != tap_net:
             raise SystemExit(f"{name}: body on {body}, its place in the floorplan needs {tap_net}")
-        count, width = fingers(device["w"])
+        count, width = fingers(device["w"] / share)
         per_unit = max(1, int((UNIT_MAX - 2 * END + GAP) / (device["l"] + GAP)))
         left = None
         while count > 0:
@@ -233,16 +252,37 @@ class Row:
             start, count = None, count - here
         return left
 
+    def reflect(self, axis):
+        """Takes the records of a row drawn mirrored into the mirrored frame."""
+        def flip(x):
+            return 2 * axis - x
+        self.straps = [(flip(x), top, net) for x, top, net in self.straps]
+        self.taps = [(flip(x1), flip(x0)) for x0, x1 in self.taps]
+        self.actives = [(flip(x1), flip(x0)) for x0, x1 in self.actives]
+        self.wells = [(net, flip(x1), flip(x0)) for net, x0, x1 in self.wells]
+        self.cursor = max(x1 for _, _, x1 in self.wells) - WELL
+
 
 def place_rows(drawing, mosfets, x_start):
-    heights = [max([0.42] + [fingers(mosfets[n]["w"])[1] for _, _, names in wells for n in names
+    shares = {}
+    for _, wells in FLOORPLAN:
+        for name in (n for _, _, names in wells for n in names if n in mosfets):
+            shares[name] = shares.get(name, 0) + 1
+
+    def finger_width(name):
+        return fingers(mosfets[name]["w"] / shares[name])[1]
+
+    heights = [max([0.42] + [finger_width(n) for _, _, names in wells for n in names
                              if n in mosfets]) for _, wells in FLOORPLAN]
     rows, columns, base = [], [], 0.0
     for number, (kind, wells) in enumerate(FLOORPLAN):
-        row = Row(drawing, kind, base, heights[number], x_start)
+        row = Row(drawing, "n" if kind == "n" else "p", base, heights[number], x_start)
+        if kind == "mirror":
+            above = rows[-1].wells
+            drawing.axis = snap((above[0][1] + above[-1][2]) / 2)
         for well_net, column, names in wells:
             start, first_tap = None, None
-            if kind == "p":
+            if row.kind == "p":
                 start = row.cursor + 2 * WELL + WELL_GAP if row.wells else x_start
                 if rows:
                     start = max(start, columns[column] + WELL)
@@ -251,21 +291,26 @@ def place_rows(drawing, mosfets, x_start):
                     column += 1
                     start = max(row.cursor + SPACE, columns[column] + WELL)
                     continue
+                if name == "tap":
+                    row.cursor = row.tap(row.cursor + SPACE, heights[number], well_net)
+                    continue
                 if name == "dummy":
                     neighbour = names[position + 1] if position == 0 else names[position - 1]
-                    width = fingers(mosfets[neighbour]["w"])[1]
-                    row.place(1, width, mosfets[neighbour]["l"], well_net, well_net, well_net,
-                              well_net, start)
+                    row.place(1, finger_width(neighbour), mosfets[neighbour]["l"], well_net,
+                              well_net, well_net, well_net, start)
                 else:
-                    row.device(name, mosfets[name], well_net, start)
+                    row.device(name, mosfets[name], well_net, start, shares[name])
                 if first_tap is None:
                     first_tap = row.taps[-1][0]
                 start = None
-            if kind == "p":
+            if row.kind == "p":
                 row.close(heights[number], well_net)
                 row.wells.append((well_net, first_tap - WELL, row.cursor + WELL))
                 if not rows:
                     columns.append(first_tap - WELL)
+        if drawing.axis is not None:
+            row.reflect(drawing.axis)
+            drawing.axis = None
         row.check_reach()
         rows.append(row)
         row.bottom = base - 1.2 - TRACK_PITCH * len({s[2] for s in row.straps})
@@ -275,20 +320,31 @@ def place_rows(drawing, mosfets, x_start):
 
 
 def place_trunks(rows, channels, nets):
-    """A met3 trunk near each net that spans several rows, clear of the others."""
+    """A met3 trunk near each net that spans several rows, clear of the others.
+
+    The wells' nets (loop sources and tail gates) go first and keep a wide berth from every other
+    trunk where there is room, because coupling onto them slows the tail loops.
+    """
+    wells = {net for row in rows for net, _, _ in row.wells}
     trunks = {}
-    for net in sorted(nets):
+    for net in sorted(nets, key=lambda name: (name not in wells, name)):
         ys = [tracks[net] for tracks in channels if net in tracks]
         if len(ys) < 2 and net not in nets[net]:
             continue
         xs = sorted(s[0] for row in rows for s in row.straps if s[2] == net)
         centre = sum(xs) / len(xs)
         low, high = min(ys) - 0.30, max(ys) + 0.30
-        for x in sorted(xs, key=lambda value: abs(value - centre)):
-            clear = all(abs(x - other_x) >= TRUNK_PITCH or high < other_low or low > other_high
-                        for other_x, other_low, other_high in trunks.values())
-            if clear:
-                trunks[net] = (x, low, high)
+
+        def clear(x, berth):
+            return all(abs(x - other_x) >= (berth if wells & {net, other} else TRUNK_PITCH)
+                       or high < other_low or low > other_high
+                       for other, (other_x, other_low, other_high) in trunks.items())
+
+        for berth in (TRUNK_BERTH, TRUNK_PITCH):
+            spot = next((x for x in sorted(xs, key=lambda value: abs(value - centre))
+                         if clear(x, berth)), None)
+            if spot is not None:
+                trunks[net] = (spot, low, high)
                 break
         else:
             raise SystemExit(f"no room for the trunk of {net}")
@@ -303,11 +359,11 @@ def draw(schematic, gds_path, wells_path):
     if others:
         raise SystemExit(f"no drawing for {', '.join(others)}")
 
-    placed = [n for _, wells in FLOORPLAN for _, _, names in wells for n in names
-              if n not in ("dummy", "|")]
-    missing = sorted(set(mosfets) - set(placed))
-    unknown = sorted(set(placed) - set(mosfets))
-    if missing or unknown or len(placed) != len(set(placed)):
+    placed = {n for _, wells in FLOORPLAN for _, _, names in wells for n in names
+              if n not in ("dummy", "tap", "|")}
+    missing = sorted(set(mosfets) - placed)
+    unknown = sorted(placed - set(mosfets))
+    if missing or unknown:
         raise SystemExit(f"floorplan and schematic differ: missing {missing}, unknown {unknown}")
 
     # the largest group of equal units is the integrating capacitor, the rest are compensation
