@@ -33,21 +33,21 @@ xmlc db phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=
 
 * divider reference pair B, B2 forced at Icosh
 xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Io diode, same 20/2 as a1u and a1l so their ratio holds at every corner, mismatch scales Icap
-xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ forced at Icosh, same 10/1 as a2u and a2l
+xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58 $ forced at Icosh, same 25/2 as a2u and a2l, 50 um2 because pair B is shared by U and L
 xtb sb gb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider U, A2U forced at XU
 xa1u aud IO sau sau sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sources Icap_U through xcu, L = 2 against barrier lowering
-xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ forced at XU, small gate for a light source node
+xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58 $ forced at XU, 50 um2 against the coefficient's mismatch, the most the well takes within tap reach
 xtau sau gau VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider L, A2L forced at XL
 xa1l ald IO sal sal sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Icap_L through xcl into its mirror, as xa1u
-xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ as xa2u
+xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58 $ as xa2u
 xtal sal gal VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
@@ -74,8 +74,8 @@ xncas vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=
 * tail loop compensation
 * The drawn cell puts each divider's well on its source node (about 41 fF), which brought that pole
 * close to the tail loops' crossover (36% overshoot). A MIM on each forced node makes it dominant again.
-xcxu XU VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 150 fF, adds about 4.5 us to the X line at 1 nA
-xcxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xcxu
+xcxu XU VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 240 fF, adds about 7 us to the X line at 1 nA
+xcxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ as xcxu
 xcdb db VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, db is on no state line
 
 * integrating capacitor, 10 units of 29 um square
