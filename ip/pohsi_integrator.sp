@@ -78,16 +78,16 @@ xcxu XU VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 240 fF, adds about 7 us
 xcxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ as xcxu
 xcdb db VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, db is on no state line
 
-* integrating capacitor, 10 units of 29 um square
-xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ unit count sets the corner, bottom plate on VREF
-xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* integrating capacitor, 10 units of 28.76 um square
+xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76 $ unit count sets the corner, bottom plate on VREF
+xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
 
 .ends pohsi_integrator
