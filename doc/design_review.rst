@@ -236,6 +236,83 @@ schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, c
      - the model reads 145.5 Hz at tt. With the fault the transistors read 100.4 Hz at tt, so the
        locked f3db rows fail too once the layout is rebuilt
 
+Review of the release
+---------------------
+
+The release was reviewed by running it as a new user would (``make sim`` on a fresh clone, CI on a
+clean clone with an empty HOME), by a crossing study at twelve corners, by power-up from supply
+ramps, by reading the netlists, layout script and picture, and by timing the benches. The plan's
+section on yield was then reviewed by reading. The cases below were raised, and each is covered by
+a row in CI or by a recorded run. Figures are from the drawn integrator's extracted netlist (common
+centroid, divider pairs A2 and B2 at 25/2) with the other blocks on their schematics, unless a row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result today
+   * - ``make sim`` fails on a fresh clone: the ac bench needs the extracted integrator, which only
+       ``make check`` built
+     - serious
+     - ``sim`` builds the extracted integrator first
+     - ``.ci/run`` runs ``make sim`` and then ``make check`` on its clean checkout
+     - RESULT_17
+   * - At tt, 1.62 V, 0 C Newton fails and ngspice's 10 us transient operating point lands in the
+       zero-current state, so the startup bench read 1000 ms and the noise bench 5.08e7 pA
+     - serious
+     - Every bench that takes an operating point has a 100 ms transient fallback and no ``op`` line
+       ahead of ``ac`` or ``noise``. The startup bench judges settling against the end of its own
+       power-up, and a circuit that never starts fails it
+     - rows startup (20 ms) and noise (5 pA, stretch) at tt_low_cold in
+       ``signoff/pohsi_crossings.toml``
+     - RESULT_18
+   * - CI took 27 min and about 170 CPU-minutes, most of it in the ac bench's mismatch samples,
+       each of which missed Newton and ran the 100 ms fallback
+     - moderate
+     - The ac bench (``tools/settled.py``) first takes its corner's operating point with mismatch
+       off and starts Newton from it through ``.nodeset``, which converges in every sample seen
+       (about 3 s against about 170 s). The thd and function transients are 100 ms shorter, with
+       the same windows
+     - CI time in the README
+     - RESULT_19
+   * - At ss, 1.62 V, 70 C (a legal corner) 31 of 200 samples missed 110 Hz (84.5%), and tt sat at
+       145.8 Hz
+     - serious
+     - Pair B and the dividers' A2 devices grow from 10/1 to 25/2 (contributor table in the
+       mismatch note), the X-node MIMs grow to 11 um square for the tail loops, and the integrating
+       capacitor's unit is 28.76 um square for 150 Hz
+     - ``make mismatch`` (200 samples at slow and at slow with 70 C); row mismatch_slow_hot
+       (40 samples, at least 95%) in ``signoff/pohsi.toml``
+     - RESULT_20
+   * - The drawn loops were not in common centroid, so a gradient along the row of wells unbalanced
+       U against L and the dividers against B
+     - moderate
+     - The loop row is drawn twice, the second a mirror image, and every divider and E-cell device
+       is split across the two wells of its net. The U and L dividers are mirrored about pair B.
+       The E-cell halves have a well tap at each end in place of dummies, because dummies there
+       took the E-cell tail loop to 25.4% at fast (design failures)
+     - LVS and DRC in ``signoff/pohsi_integrator.toml``; integrator_loops at every corner and
+       crossing
+     - RESULT_21
+   * - The datasheet gave no output offset, which is untrimmed
+     - minor
+     - The startup bench prints the rest output (offset_na) after its power-up, and ``make offset``
+       runs it over 24 mismatch samples at tt and at slow
+     - datasheet, electrical table
+     - RESULT_22
+   * - The plan's mismatch budget gave the divider pairs about 1/sqrt(3) of each coefficient's
+       error, while the Bessel corner moves by 0.48, 0.78 and -0.26 of a, k and d
+     - moderate
+     - The sizes come from a contributor table measured on the schematic (each group's mismatch
+       area scaled 16 times through the kit's ``mult`` parameter, samples paired), which gives
+       pair B 67% of the variance, a1 18% and a2 19%
+     - contributor table in the mismatch note; ``make mismatch``
+     - RESULT_26
+
 Mismatch record
 ---------------
 
