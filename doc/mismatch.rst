@@ -5,8 +5,6 @@ The f3db of pohsi is set by three integrator coefficients, and each coefficient 
 weak-inversion currents in the integrator's two dividers (devices a1u, a2u, a1l, a2l) and its
 reference pair B (b1, b2). A VT error between two of these devices moves the coefficient by
 sigma(dVT)/(n VT), about 3% per millivolt at 0 C, so the dividers set most of the f3db spread.
-This note gives the contributor table that the sizes come from, the sizes chosen, and the yield
-that they give.
 
 Contributor table
 -----------------
@@ -17,7 +15,7 @@ matched group ``mult=16``. In the kit's pfet_01v8 and nfet_01v8 models ``mult`` 
 mismatch-area parameter: it enters only the VT mismatch term, as
 ``AGAUSS(0,1,1)/sqrt(l*w*mult)``, so a device with ``mult=16`` keeps its size, capacitance and
 operating point and has the VT mismatch of 16 times its gate area. We checked this on a single
-10/1 pfet_01v8 pair at tt: the drawn VT offsets of -2.352 and +0.552 mV became -0.588 and
+10/1 pfet_01v8 pair at tt: the random VT offsets of -2.352 and +0.552 mV became -0.588 and
 +0.138 mV with ``mult=16``, and the nominal current did not move. Because a sample's seed draws
 the same numbers for every device as long as the devices keep their order, the samples stay
 paired from run to run, and a group's share of the f3db variance is
@@ -32,6 +30,8 @@ was
    signoff sim signoff/pohsi.toml ac --corner slow --samples 40 -j 3 --schematic --out RUN
 
 With every device at its own area the 40 samples read a mean of 129.6 Hz and a sigma of 7.46%.
+The extracted integrator of the same commit, where each finger draws its own VT, read 132.0 Hz and
+7.39% over the same 40 seeds, so the schematic stands in for the extraction here.
 
 The first pass scaled one group at a time against that full set. Its small shares sit within the
 noise of the cross terms, which is about 9% of the variance with 40 samples. A second pass
@@ -264,6 +264,13 @@ The corners span 119.4 to 183.6 Hz. Scaled to the same 150 Hz centre, the sizes 
 spanned about 122.6 to 178.4 Hz, so the spread has widened by about 3% at each end. The hot slow
 crossing's mean therefore sits 1.8 sigma above 110 Hz (mismatch run below), where 122.5 Hz would
 have given 2.3 sigma.
+
+The widening comes with L = 2 on a2 and b2. A variant with a2u, a2l and b2 at 45/1 (which also
+draws, at 5% more f3db variance than 25/2) read 139.5 Hz at tt, 140.9 Hz at tt, 1.62 V, 0 C and
+115.6 Hz at ss, 1.62 V, 70 C with the 29 um units, so its hot slow crossing sits at 0.829 of tt
+against 0.796 for 25/2 and 0.817 for 10/1. Centred at 150 Hz it would put that crossing near
+124 Hz. That variant was run at these three corners only, and its tail loops, line delay and
+yield are not measured.
 
 Yield
 -----
