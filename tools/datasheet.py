@@ -99,9 +99,11 @@ def read_columns(path):
 
 
 def read_figures(folder):
-    """Every `name = number` line that ngspice (run.log) and the bench's post step (post.log) print."""
+    """Every `name = number` line that ngspice (run.log, or command.log of a command bench) and the
+    bench's post step (post.log) print."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    first = "command.log" if os.path.exists(os.path.join(folder, "command.log")) else "run.log"
+    for log in (first, "post.log"):
         path = os.path.join(folder, log)
         if log == "post.log" and not os.path.exists(path):
             continue

@@ -60,6 +60,16 @@ def read_sample(path):
     return tuple(values)
 
 
+def sample_log(folder):
+    """ngspice's log of one sample: run.log of a deck bench, or the deck's own log of the settled
+    command bench, whose operating-point log stands in where the deck never ran."""
+    for name in ("run.log", "deck.log", "rest.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            return path
+    return os.path.join(folder, "run.log")
+
+
 def read_run(folder, count):
     """Samples 1 to count of one corner, from the run folders signoff leaves."""
     try:
@@ -70,7 +80,7 @@ def read_run(folder, count):
     for name in names:
         match = SAMPLE.search(name)
         if match:
-            found[int(match.group(1))] = os.path.join(folder, name, "run.log")
+            found[int(match.group(1))] = sample_log(os.path.join(folder, name))
     missing = [index for index in range(1, count + 1) if index not in found]
     if missing:
         raise MismatchError(f"{folder}: {len(missing)} of {count} samples missing")
