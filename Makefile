@@ -12,8 +12,8 @@ WELLS := build/gds/pohsi_integrator_wells.txt
 .PHONY: sim check test signoff headroom blocks pending layout extracted layout-png mismatch crossings \
 	datasheet
 
-# main job: ac and thd at the typical corner
-sim:
+# main job: ac and thd at the typical corner, on the drawn integrator's extracted netlist
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0
 
@@ -31,11 +31,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-headroom:
+headroom: extracted
 	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner --samples 0; done
 
 # every block bench at every corner, while designing
-blocks:
+blocks: extracted
 	for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
 
@@ -99,7 +99,7 @@ $(SIGNOFF) sim signoff/$$2.toml $$5 --corner $$3 $$settings --samples 0 -j 1 \
 endef
 export CROSSING_JOB
 
-crossings:
+crossings: extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings/logs
 	@for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
