@@ -160,30 +160,60 @@ def test_settle_time_never_settles():
     assert measure.settle_time(time, time, 1.0, 0.05) is None
 
 
-def test_startup_figures(tmp_path):
+def startup_run(tmp_path, probes, supply=-40e-9, bands=None):
     time = np.linspace(0, 0.03, 30001)
-    slow = 0.6 * (1 - np.exp(-time / 4e-3))
-    fast = 0.3 * (1 - np.exp(-time / 1e-3))
-    supply = np.full_like(time, -40e-9)
-    wave = write(tmp_path, ["time", "slow", "fast", "supply"], [time, slow, fast, supply])
-    targets = tmp_path / "targets.txt"
-    targets.write_text("slow 0.6 0.003\nfast 0.3 0.003\n")
-    out = run_main(["startup", wave, "--targets", str(targets), "--supply", "supply", "--vdd", "1.8",
-                    "--i0", "0.5e-9", "--power-window", "0.025", "0.03"])
-    figures = dict(line.split(" = ") for line in out.strip().splitlines())
-    assert float(figures["settle_ms"]) == pytest.approx(-4 * math.log(0.003 / 0.6), rel=0.01)
+    names = ["time", *probes, "supply"]
+    columns = [time, *(shape(time) for shape in probes.values()), np.full_like(time, supply)]
+    wave = write(tmp_path, names, columns)
+    path = tmp_path / "bands.txt"
+    path.write_text(bands if bands is not None else "".join(f"{name} 0.003\n" for name in probes))
+    return wave, str(path)
+
+
+def startup_figures(wave, bands, least="5e-9", offset=None):
+    argv = ["startup", wave, "--bands", bands, "--final", "0.025", "0.03", "--supply", "supply",
+            "--least-supply", least, "--vdd", "1.8", "--i0", "0.5e-9"]
+    if offset:
+        argv += ["--offset", offset]
+    return dict(line.split(" = ") for line in run_main(argv).strip().splitlines())
+
+
+def test_startup_figures(tmp_path):
+    probes = {"slow": lambda t: 0.6 * (1 - np.exp(-t / 3e-3)),
+              "fast": lambda t: 0.3 * (1 - np.exp(-t / 1e-3))}
+    wave, bands = startup_run(tmp_path, probes)
+    figures = startup_figures(wave, bands)
+    assert float(figures["settle_ms"]) == pytest.approx(-3 * math.log(0.003 / 0.6), rel=0.01)
     assert float(figures["power_nw"]) == pytest.approx(1.8 * 40.5, rel=1e-6)
 
 
-def test_startup_stuck_probe_fails_the_row(tmp_path):
-    time = np.linspace(0, 0.03, 3001)
-    stuck = np.full_like(time, 1.62)
-    wave = write(tmp_path, ["time", "vref", "supply"], [time, stuck, -np.ones_like(time) * 1e-9])
-    targets = tmp_path / "targets.txt"
-    targets.write_text("vref 0.45 0.002\n")
-    out = run_main(["startup", wave, "--targets", str(targets), "--supply", "supply", "--vdd", "1.62",
-                    "--i0", "0.5e-9", "--power-window", "0.025", "0.03"])
-    assert "settle_ms = 1000" in out
+def test_startup_latest_probe_in_both_orders(tmp_path):
+    late = lambda t: 0.6 * (1 - np.exp(-t / 3e-3))  # noqa: E731
+    early = lambda t: 0.6 * (1 - np.exp(-t / 1e-3))  # noqa: E731
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    one = startup_figures(*startup_run(tmp_path / "one", {"a": late, "b": early}))
+    two = startup_figures(*startup_run(tmp_path / "two", {"a": early, "b": late}))
+    expected = -3 * math.log(0.003 / 0.6)
+    assert float(one["settle_ms"]) == pytest.approx(expected, rel=0.01)
+    assert float(two["settle_ms"]) == pytest.approx(expected, rel=0.01)
+
+
+def test_startup_offset_keeps_its_sign(tmp_path):
+    probes = {"out": lambda t: -0.15 + 0.5 * np.exp(-t / 2e-3)}
+    wave, bands = startup_run(tmp_path, probes)
+    figures = startup_figures(wave, bands, offset="out")
+    assert float(figures["offset_na"]) == pytest.approx(-0.15, abs=1e-4)
+
+
+def test_startup_drifting_probe_fails_the_row(tmp_path):
+    wave, bands = startup_run(tmp_path, {"vref": lambda t: 0.45 + 2.0 * t})
+    assert startup_figures(wave, bands)["settle_ms"] == "1000"
+
+
+def test_startup_circuit_that_never_started_fails_the_row(tmp_path):
+    wave, bands = startup_run(tmp_path, {"vref": lambda t: np.full_like(t, 1e-4)}, supply=-2e-10)
+    assert startup_figures(wave, bands)["settle_ms"] == "1000"
 
 
 # inputs that must fail
@@ -207,13 +237,19 @@ def test_missing_column_fails(tmp_path):
                          "--start", "0.15", "--stop", "0.25"]) == 1
 
 
-def test_garbled_targets_fail(tmp_path):
-    time = np.linspace(0, 0.03, 301)
-    wave = write(tmp_path, ["time", "a", "supply"], [time, time, time])
-    targets = tmp_path / "targets.txt"
-    targets.write_text("a 0.1\n")
-    assert measure.main(["startup", wave, "--targets", str(targets), "--supply", "supply",
-                         "--vdd", "1.8", "--i0", "0.5e-9", "--power-window", "0.025", "0.03"]) == 1
+@pytest.mark.parametrize("bands", ["a 0.1 0.2\n", "a wide\n", "a 0\n", ""])
+def test_garbled_bands_fail(tmp_path, bands):
+    wave, path = startup_run(tmp_path, {"a": lambda t: t}, bands=bands)
+    assert measure.main(["startup", wave, "--bands", path, "--final", "0.025", "0.03",
+                         "--supply", "supply", "--least-supply", "5e-9", "--vdd", "1.8",
+                         "--i0", "0.5e-9"]) == 1
+
+
+def test_missing_bands_fail(tmp_path):
+    wave, _ = startup_run(tmp_path, {"a": lambda t: t})
+    assert measure.main(["startup", wave, "--bands", str(tmp_path / "none.txt"), "--final", "0.025",
+                         "0.03", "--supply", "supply", "--least-supply", "5e-9", "--vdd", "1.8",
+                         "--i0", "0.5e-9"]) == 1
 
 
 def run_main(argv):

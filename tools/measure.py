@@ -195,12 +195,15 @@ def main(argv=None):
 
     startup = sub.add_parser("startup")
     startup.add_argument("file")
-    startup.add_argument("--targets", required=True,
-                         help="file of 'name value band' lines, the operating point at full supply")
+    startup.add_argument("--bands", required=True, help="file of 'name band' lines, one a probe")
+    startup.add_argument("--final", type=float, nargs=2, required=True,
+                         help="window at the end of the run whose mean is each probe's final value")
     startup.add_argument("--supply", required=True)
+    startup.add_argument("--least-supply", type=float, required=True,
+                         help="smallest final supply current of a circuit that has started, in A")
     startup.add_argument("--vdd", type=float, required=True)
     startup.add_argument("--i0", type=float, required=True)
-    startup.add_argument("--power-window", type=float, nargs=2, required=True)
+    startup.add_argument("--offset", help="probe whose final value is printed as offset_na")
 
     args = parser.parse_args(argv)
     try:
@@ -232,47 +235,82 @@ def main(argv=None):
     return 0
 
 
-def read_targets(path):
+def read_bands(path):
     if not os.path.isabs(path) and not os.path.exists(path) and "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    targets = []
+    bands = []
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
                 if not line.strip():
                     continue
                 fields = line.split()
-                if len(fields) != 3:
-                    raise MeasureError(f"{path} line {number} is not 'name value band'")
+                if len(fields) != 2:
+                    raise MeasureError(f"{path} line {number} is not 'name band'")
                 try:
-                    targets.append((fields[0], float(fields[1]), float(fields[2])))
+                    band = float(fields[1])
                 except ValueError:
-                    raise MeasureError(f"{path} line {number} has a value that is not a number")
+                    raise MeasureError(f"{path} line {number} has a band that is not a number")
+                if not band > 0:
+                    raise MeasureError(f"{path} line {number} has a band that is not positive")
+                bands.append((fields[0], band))
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
-    if not targets:
-        raise MeasureError(f"{path} names no target")
-    return targets
+    if not bands:
+        raise MeasureError(f"{path} names no probe")
+    return bands
+
+
+def final_value(time, value, start, stop, band):
+    """Mean over the final window, or None where the probe still drifts there.
+
+    A probe whose two halves of the window differ by more than a tenth of its band has not been
+    held long enough for its end to count as its final value.
+    """
+    middle = 0.5 * (start + stop)
+    first = np.mean(window(time, value, start, middle)[1])
+    second = np.mean(window(time, value, middle, stop)[1])
+    if abs(second - first) > 0.1 * band:
+        return None
+    return float(np.mean(window(time, value, start, stop)[1]))
 
 
 def print_startup(data, time, args):
-    # every probe must come back to its value at the full-supply operating point
-    latest = 0.0
-    for name, target, band in read_targets(args.targets):
-        settled = settle_time(time, column(data, name), target, band)
+    # a circuit that never started sits still too, so its supply current must show it running
+    _, supply = window(time, column(data, args.supply), *args.final)
+    drawn = abs(float(np.mean(supply)))
+    started = drawn >= args.least_supply
+    if not started:
+        print(f"startup: the supply current ends at {drawn:.3g} A, under {args.least_supply:.3g} A, "
+              "so the circuit never started", file=sys.stderr)
+
+    # every probe must reach its own final value and stay within its band of it
+    latest = 0.0 if started else math.inf
+    finals = {}
+    for name, band in read_bands(args.bands):
+        trace = column(data, name)
+        final = final_value(time, trace, *args.final, band)
+        if final is None:
+            latest = math.inf
+            print(f"startup: {name} still drifts at the end of the run", file=sys.stderr)
+            continue
+        finals[name] = final
+        settled = settle_time(time, trace, final, band)
         if settled is None:
             latest = math.inf
-            print(f"startup: {name} ends at {column(data, name)[-1]:.6g}, "
-                  f"not within {band:.3g} of {target:.6g}", file=sys.stderr)
         else:
             latest = max(latest, settled)
 
-    # a probe still out of its band at the end counts as never settled
+    # a probe that never settled counts as 1000 ms
     print(f"settle_ms = {1e3 * latest if math.isfinite(latest) else 1000.0:.6g}")
 
-    _, supply = window(time, column(data, args.supply), *args.power_window)
-    power = args.vdd * (abs(float(np.mean(supply))) + args.i0)
+    power = args.vdd * (drawn + args.i0)
     print(f"power_nw = {1e9 * power:.6g}")
+
+    if args.offset:
+        if args.offset not in finals:
+            raise MeasureError(f"the offset probe {args.offset} has no final value")
+        print(f"offset_na = {finals[args.offset]:.6g}")
 
 
 if __name__ == "__main__":
