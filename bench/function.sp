@@ -30,6 +30,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(read) v(xdut.vref)
+* should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
+optran 1 1 1 10u 100m 0
 tran 10u 150m 0 20u
 let out = v(read)
 let vref = v(xdut.vref)

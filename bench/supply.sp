@@ -24,10 +24,11 @@ hread read 0 vsense 1e9
 .control
 set num_threads=1
 save v(read)
+* should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
+optran 1 1 1 10u 100m 0
 
 * low supply
 alter vdd dc=1.62
-op
 ac dec 50 1 10k
 meas ac gain_low find vdb(read) at=10
 let edge = gain_low - 3
@@ -37,7 +38,6 @@ set low = $&f3db_low
 
 * high supply
 alter vdd dc=1.98
-op
 ac dec 50 1 10k
 meas ac gain_high find vdb(read) at=10
 let edge = gain_high - 3

@@ -64,7 +64,6 @@ set wr_vecnames
 optran 1 1 1 10u 100m 0
 
 * response to the phase difference
-op
 ac dec 20 1 10k
 let g = i(vsense) / (i(viu) - i(vil))
 let g_re = real(g)

@@ -49,7 +49,6 @@ set wr_vecnames
 optran 1 1 1 10u 100m 0
 
 * response
-op
 ac dec 20 1 10k
 let s = i(vsu) - i(vsl)
 let s_re = real(s)
