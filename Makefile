@@ -10,7 +10,7 @@ GDS := build/gds/pohsi_integrator.gds
 WELLS := build/gds/pohsi_integrator_wells.txt
 
 .PHONY: sim check test signoff headroom blocks pending layout extracted layout-png mismatch crossings \
-	datasheet
+	datasheet offset
 
 # main job: ac and thd at the typical corner, on the drawn integrator's extracted netlist
 sim: extracted
@@ -69,6 +69,20 @@ mismatch: extracted
 	$(PYTHON) tools/mismatch.py build/mismatch/slow_70/spec/ac --samples $(MISMATCH_SAMPLES) \
 		> build/mismatch/slow_70.txt
 	cat build/mismatch/slow_70.txt
+
+# output offset at rest: 24 mismatch samples of the startup bench at tt and at slow
+# bench/offset.toml holds the sampled row, so that CI does not run it.
+OFFSET_SAMPLES ?= 24
+OFFSET_JOBS ?= 3
+offset: extracted
+	mkdir -p build/offset
+	@for corner in tt slow; do \
+		$(SIGNOFF) sim bench/offset.toml startup --corner $$corner --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+			--out build/offset/$$corner > build/offset/$$corner.log 2>&1 \
+			|| echo "signoff sim exited non-zero at $$corner, see build/offset/$$corner.log"; \
+		$(PYTHON) tools/offset.py build/offset/$$corner/spec/startup --samples $(OFFSET_SAMPLES) \
+			> build/offset/$$corner.txt || exit 1; \
+		echo "$$corner:"; cat build/offset/$$corner.txt; done
 
 # crossed corners, outside CI
 # Each entry is name/configuration/corner/settings, with + between settings. The locked processes

@@ -85,11 +85,12 @@ Other jobs, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make layout extracted` | draws the integrator (`build/gds/pohsi_integrator.gds`) and writes its extracted netlist with the wells' edge capacitance; `make check` runs it first |
+| `make layout extracted` | draws the integrator (`build/gds/pohsi_integrator.gds`) and writes its extracted netlist with the wells' edge capacitance; `make sim` and `make check` run it first |
 | `make layout-png` | redraws `doc/pohsi_integrator.png` from the GDS |
 | `make crossings` | the whole filter and every block bench with a row at the eleven crossed corners, four simulations at a time (about 25 minutes); writes `doc/crossings.md` |
 | `make datasheet` | fresh runs of the ac bench at every corner and of thd (m = 10, 30, 100 and 300), noise, step, startup and the model at tt, three at a time (a few minutes); the model's THD curve from m = 10 to 1000; `tools/datasheet.py` draws them into `doc/plots/` |
 | `make mismatch` | 200 mismatch samples of the ac bench at slow and at slow with 70 C, with their yield, f3db sigma and worst sample |
+| `make offset` | 24 mismatch samples of the startup bench at tt and at slow, three at a time, with the mean, sigma and range of the output offset at rest (`tools/offset.py`) |
 
 `make check` needs these tools:
 
@@ -101,7 +102,7 @@ Other jobs, outside CI:
 | KLayout's Python module (`$PYTHON_EXE`), Magic, netgen | the integrator's layout script, and DRC, LVS and extraction through signoff |
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
-`.ci/run` installs the Python packages and `make`, then runs `make check`. signoff's last line is
+`.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. signoff's last line is
 its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
 `signoff/pohsi.toml` and `signoff/pohsi_integrator.toml`. On `signoff/pohsi_crossings.toml` it ends
 SIGNOFF OPEN, because two project rows stay unmet at sf, 1.62 V, 0 C (x_node_margin, -0.034 V, and
