@@ -64,25 +64,12 @@ THD of 2.2% at fast
    for the output devices and for the Io diode they pair with (1.25% at fast, loops at 16%).
 
 Second harmonic of 1.2% at fast
-   THD at fast read 1.17% at m = 10 and at m = 30 alike, nearly all second harmonic with a shift
-   of the output's mean, and the DC transfer gave +14.5 and -15.4 nA for inputs of +15 and -15 nA.
-   Probing the phase currents of the ``thd`` run showed a clean splitter (0.19% THD in u_U - u_L)
-   and an output stage that copies x3_U - x3_L faithfully (U and L gains within 0.03%), while
-   integrator 3's output phases sat at 0.606 and 0.649 nA at rest. Cause: a1u drained into Vcap,
-   near VREF (0.99 V at fast), and a1l into the Icap_L mirror at 0.28 V, so barrier lowering ran the
-   L divider about 1% hot. Every integrator settles at the same offset, and the three add up to
-   about 5% between the phases. Three attempts:
-
-   1. a1u, a1l and b1 at 10/4 and 5/8, the same 40 um2 of gate. THD at fast fell to 0.8%, but f3db
-      fell to 131 and 110 Hz at tt, because the divider's gain is the ratio of the slope factors of
-      a1 and a2, which then differ in length.
-   2. A PMOS cascode under a1l alone, its gate one VSG under VREF. It held a1l's drain near Vcap at
-      fast, but the gate bias clamps at VSS at tt and slow, where the drain then sat 0.5 V over Vcap.
-   3. Matched PMOS cascodes under a1u and a1l on one gate line, gcl, which an NMOS follower holds one
-      VGS under VREF. Both drains sit at the same voltage at every corner, and the dividers agree
-      within 0.01%. This is the fix. THD is now 0.12 / 0.48 / 0.25% at m = 10 and 0.20 / 0.68 /
-      0.26% at m = 30 (tt / slow / fast), f3db moved by -1.4% (``signoff sim signoff/pohsi.toml thd``
-      and ``ac`` at each corner, schematic).
+   THD at fast read 1.17% at m = 10 and at m = 30 alike, nearly all second harmonic. Cause: a1u
+   drained into Vcap, near VREF, and a1l into the Icap_L mirror at 0.28 V, so barrier lowering ran the
+   L divider about 1% hot, and the three integrators added up to about 5% between the phases. Fix:
+   matched PMOS cascodes under a1u and a1l on one gate line (gcl), which an NMOS follower holds one VGS
+   under VREF. THD now reads 0.12 / 0.48 / 0.25% at m = 10 (tt / slow / fast). The three attempts are
+   in ``doc/attempts/second_harmonic_fast.rst``.
 
 Gain of +0.36 dB
    Every corner read 0.23 to 0.37 dB high. Cause: integrator 3's output copies sank from the output
@@ -160,49 +147,11 @@ Splitter tail read 30% at rest
    that leaves little margin to the 25% row.
 
 Upper tail step undone by the IN loop
-   A direct step of 52 pA on the upper forced drain at rest reads 24.9% at fast and 26.2% at sf,
-   1.98 V, 70 C. The tail loop itself settles in about 12 us. Most of the reading comes from IN's
-   loop afterwards: the step raises s2 by about 2 mV, which raises u_U through P4, and IN's loop
-   then lowers IN by about 1 mV over some 200 us until u_U and u_L agree again. That hands part of
-   the tail's step back, and the share grows with u_U over the forced current of P3.
-   Feed-forward capacitors from IN to the upper forced drain (12 um square) and to the upper tail
-   gate (6 um square) cut the rest step to 16.9% and 21.8% at fast, but the output rang by 365% and
-   51% at the +15 nA peak, where that tail carries the signal inside IN's loop. Both were removed.
-   P4 was trimmed from 4/1 to 3.8/1 to recentre the phases on the self-cascode mirrors, which left
-   23.1 / 21.6 / 24.9% at tt / slow / fast and 26.0% at sf, 1.98 V, 70 C.
-
-   In a small-signal picture the tail's current first rises by the step plus r u_U, where r is the
-   step over P3's current, and IN's loop then takes half of r u_U back, because u_U and u_L share the
-   rise in their product. The handed-back part is u_U / (2 I_P3 + u_U) of the final step, which is
-   19.5% with 1.04 nA in P3. The tail loop's own peak adds 3 to 5% on top. Four more attempts:
-
-   1. P3's forced current raised to 1.75 nA (xforce3 at 74/10, P3 at 17.9/1 to keep the phases
-      centred, the bench's step raised to 87 pA, which is still 5% of it). The rest step read
-      16.6 / 15.0 / 18.5% at tt / slow / fast and 19.3% at sf, 1.98 V, 70 C. The larger P3 gate
-      loads s2, and the tail loop's own peak grew to about 5% at that crossing. A simulation with
-      30 fF more on s2 read 24.8% there.
-   2. A MIM capacitor from the upper forced drain to VSS to damp that peak. At sf, 1.98 V, 70 C,
-      4 um square gave 16.8% at rest, but the output rang 8.4% at the +15 nA peak (4.6% without
-      it), and 10 um square gave 13.2% at rest and 20.1% at the +15 nA peak. It was removed.
-   3. P3 at 9/0.5, a quarter of the gate area. It read 10.3%, but only because the L = 0.5 bin has a
-      lower VSG and the phases fell to 0.31 nA. The width hardly moves them in that bin.
-   4. P3 at 9/1, with P2 widened from 4/1 to 13.9/1 to recentre the phases. The rest step read
-      14.5 / 13.7 / 15.1% and at most 15.9% over the crossings. But IN sits at VREF plus P4's VSG
-      minus P3's, so the smaller P3 lowered IN by 22 mV. The feedback copy's margin at slow fell
-      from 0.084 to 0.062 V and splitter_copy rose from 0.65 to 0.68% there.
-
-   Fix: 1.75 nA in P3 as in attempt 1, with P3 at 9/1 so that its gate loads s2 lightly, and P4
-   lengthened from 3.8/1 to 3.8/1.4. P4's extra VSG recentres the phases and puts IN back where it
-   was, and P2 stays at 4/1. u_U reads 0.508 / 0.512 / 0.508 nA at tt / slow / fast in
-   splitter_dc. The splitter draws 0.7 nA more, and the whole filter 81.6 nW at tt (80.3 nW
-   before). The rest step now reads 14.4 / 13.1 / 15.7% at tt / slow / fast, at most 16.9% (sf,
-   1.98 V, 70 C) over the corners of ``signoff/pohsi_crossings.toml``, and at most 15.6% at the
-   locked corners moved in supply and temperature (``--at``). The output at the +15 nA peak reads
-   at most 5.8% (sf, 1.62 V, 0 C). splitter_copy, IN's level and the X-node sink windows are as
-   before. The cost is at the +15 nA peak, where P4's longer channel lifts s2 and the upper tail's
-   margin falls by about 30 mV, to 0.137 V at fast and 0.111 V at sf, 1.98 V, 70 C.
-   With 1.35 nA in P3 (xforce3 at 59/10, P3 at 7.2/1, P2 at 13.9/1) the rest step read 18.7% at
-   sf, 1.98 V, 70 C, so the full 1.75 nA was kept.
+   A 52 pA step on the upper forced drain at rest read 24.9% at fast and 26.2% at sf, 1.98 V, 70 C,
+   against the 25% row. Cause: IN's loop hands back u_U / (2 I_P3 + u_U) of the tail's step (19.5%
+   with 1.04 nA in P3), and the tail loop's own peak adds 3 to 5%. Fix: 1.75 nA in P3 at 9/1, with P4
+   lengthened to 3.8/1.4 to recentre the phases. The rest step reads 14.4 / 13.1 / 15.7% (tt / slow /
+   fast) and at most 16.9% over the crossings. The attempts are in ``doc/attempts/upper_tail_step.rst``.
 
 Splitter rang at the +15 nA peak
    The output current rang 22 to 27% at the positive peak. Cause: there the upper tail carries the
@@ -231,45 +180,14 @@ Splitter sinks starved by the X nodes at slow
    of that at sf, 1.62 V, 0 C).
 
 X level held down by the output level shift at hot corners
-   With the self-cascoded sinks, the headroom bench still read +0.005 V at slow and -0.056 V at sf,
-   1.62 V, 0 C, because the X nodes sit one tail VSG and one shifter VSG under VDD (0.129 V at the
-   m = 30 peak at sf, 1.62 V, 0 C). We lowered the shifters' current density to lift X. The limit
-   turned out to be the output stage. Its input cascodes (XNSU, XNSL) have their drains one PMOS
-   VSG under VDD while IU and IL follow the X nodes, so every millivolt that X rises comes off the
-   cascodes' window (0.069 V over 0.12 V at fs, 1.98 V, 70 C before the change). A lift made by
-   current density also grows with temperature, 1.24 times from sf, 0 C to fs, 70 C at L = 1 and
-   1.38 times at L = 0.5. Three attempts:
-
-   1. All five shifters at 80/0.5 on W = 2, L = 8 biases (about 0.22 nA), XRS at 100/0.5. X rose by
-      0.100 V at slow, 0.098 V at sf, 1.62 V, 0 C, 0.113 V at tt and 0.133 V at fast, and the sink
-      windows read +0.106 and +0.040 V. The headroom row then failed at fast, where the output
-      cascode's window fell from +0.102 to -0.024 V.
-   2. All five shifters at 40/0.5 and at 60/0.5 on the same biases. The sink window at sf, 1.62 V,
-      0 C read +0.020 and +0.032 V, the output cascode's window +0.001 and -0.014 V at fast and
-      -0.033 and -0.048 V at fs, 1.98 V, 70 C. At 40/0.5 the E-cell's forced device q3 also fell from
-      +0.084 to -0.027 V at fs, 1.98 V, 70 C (integrator_headroom, device 7), because the E-cell's
-      drains lift with its shifters while its sources swing down with the capacitor.
-   3. The E-cell keeps 40/1 at 0.48 nA. The divider and pair-B shifters are 80/1 on W = 2, L = 16
-      biases (about 0.1 nA), which lifts X by 0.066 V at sf, 1.62 V, 0 C and 0.082 V at fast. With
-      XRS at the shifters' own density (224/1) IU sat about 15 mV over the real X nodes and the
-      output cascode read -0.013 V at fs, 1.98 V, 70 C. XRS at 120/1 puts IU and IL 3 to 6 mV under
-      the real X nodes at rest at every corner. On the schematic this met the row everywhere
-      (+0.008 V at sf, 1.62 V, 0 C, +0.011 V at fs, 1.98 V, 70 C).
-
-   Put back into the whole filter on the drawn integrator, attempt 3 broke Newton's operating point
-   at every corner ("source stepping failed"), and ngspice's transient fallback, which runs only
-   10 us, left the filter in a wrong state (the ac bench found no corner at tt). 80/1 shifters at
-   0.48 nA and 40/1 shifters at 0.1 nA failed the same way, while the original 40/1 at 0.48 nA
-   converges at every corner and crossing. A 30 ms transient fallback (``optran``) reached a
-   plausible state but broke the start-up and junction benches, which rely on a converged operating
-   point. So the divider and pair-B shifters are back at 40/1 and 0.48 nA and XRS at 24/1, and the
-   follower xfn keeps 64/1. The X-node windows left the headroom bench for ``splitter_dc``, whose
-   staircase transient reads the same circuit without Newton away from rest (row x_node_margin).
-   On the drawn filter the windows read at sf, 1.62 V, 0 C: -0.034 V for the X-node sinks
-   (x_node_margin) and -0.018 V for the headroom bench's synthetic sink window (headroom_margin),
-   and +0.030 and +0.044 V at slow (``signoff sim signoff/pohsi_crossings.toml splitter_dc headroom
-   --corner sf_low_cold``). Both rows stay unmet at that crossing with these figures. A larger lift
-   needs more room under the output stage's input mirrors and an operating point that converges.
+   The headroom bench read +0.005 V at slow and -0.056 V at sf, 1.62 V, 0 C, because the X nodes sit
+   one tail VSG and one shifter VSG under VDD. A lower shifter current density lifts X, but the output
+   stage's input cascodes lose every millivolt of that lift at the hot, fast end, and a lift made by
+   current density grows with temperature. Three attempts (``doc/attempts/x_level_1.rst`` to
+   ``x_level_3.rst``) either failed the output cascode at fast or broke Newton's operating point on
+   the drawn filter, so the shifters stay at 40/1 and 0.48 nA. On the drawn filter the windows read
+   -0.034 V (x_node_margin) and -0.018 V (headroom_margin) at sf, 1.62 V, 0 C, and both rows stand as
+   out of reach. The full record is in ``doc/attempts/x_level.rst``.
 
 Splitter rest phases at 0.64 nA
    Cause: drain-voltage and narrow-width effects broke the translinear width ratios. Fix: P2 at 19/4
@@ -298,32 +216,45 @@ Splitter benches lost their operating point on the drawn integrator
 
 Mismatch samples lost their operating point
    The first 200-sample run at slow on the drawn integrator gave no corner in 190 of 200 samples.
-   Cause: Newton's operating point fails in about 95% of the mismatch samples, and ngspice's
-   transient fallback, 10 us long by default, left an unsettled state whose response never fell by
-   3 dB. Attempt with a 30 ms fallback (``optran``): the 40-sample row in CI read 38 of 40, but 8 of
-   the first 111 samples of a 200-sample run at slow still read unphysical figures (no corner, or 1
-   to 65 Hz with up to +32 dB). The fallback steps every source on at once and settles far more
-   slowly than a power-up: sample 18, powered up from the start-up bench's 100 us ramp, holds its
-   final state from 10 ms on, while its 30 ms fallback read 14 Hz. Fix: the ac and step benches set
-   a 100 ms fallback. Under it samples 18, 29, 45, 69, 80 and 99 read 114 to 156 Hz, samples that
-   had settled within 30 ms read the same as before, and 300 ms reads the same as 100 ms (to
-   0.001 Hz in samples 18 and 49). Sample 49 reads 107.4 Hz and stays a miss. Ramping the supplies
-   inside the fallback (``optran``'s last field at 100 us, 30 ms long) read -137 dB, but only in a
-   rerun without ``signoff sim``'s ``.spiceinit`` (see below), so that reading says nothing of the
-   filter; it was not pursued. Sample 59 then stalled inside the 100 ms fallback (time step too
-   small, then no numbers) until ``signoff sim``'s 30-minute time-out, which stopped ``make
-   mismatch``. A 40 ms power-up transient ahead of the operating point did not help (the operating
-   point does not start from it, and gains read -3 to -9 dB), nor did a 1 us fallback step or a
-   60 ms fallback (neither finished in 10 minutes). 500 Newton iterations in place of 100 and 100
-   source steps (``itl1``, ``srcsteps``) let sample 59 finish (120.4 Hz), but samples 6, 39 and 40,
-   sound before, then failed the same way, so that was reverted. The benches keep the 100 ms
-   fallback, and ``make mismatch`` counts a sample whose simulation fails or is cut by the time
-   limit as a miss and names it (``tools/mismatch.py``). Reruns of a sample's deck outside ``signoff
-   sim`` must take its ``.spiceinit`` (``SPICE_USERINIT_DIR``): without its ``ngbehavior=hsa`` the
-   kit's models read differently and the samples gave other figures. The step bench had met the same
-   fault at tt, 1.62 V, 0 C after the output stage changed (settled step gain 1.79). The junction
-   bench refuses any fallback, so its three cases start from zero with the supply on (``uic``) and
-   settle in 40 ms transients, which read 0 mV at every corner and crossing.
+   Cause: Newton's operating point fails in about 95% of the samples, and ngspice's transient
+   fallback, 10 us long by default, left an unsettled state. Fix: a 100 ms fallback (``optran``) in the
+   ac and step benches, under which 300 ms reads the same, and ``make mismatch`` counts a sample whose
+   simulation fails as a named miss. Sample 49 reads 107.4 Hz and stays a miss. The attempts (shorter
+   fallbacks, supply ramps, more Newton iterations) are in ``doc/attempts/mismatch_operating_points.rst``.
+   The ac bench later stopped relying on the fallback (next entry).
+
+Mismatch samples paid for a failed Newton and the fallback
+   With the 100 ms fallback every mismatch sample of the ac bench cost about 170 s, and the bench
+   took 5,980 of the spec check's 10,000 or so CPU seconds in CI. On the drawn filter Newton fails
+   on almost every sample (gmin and source stepping both fail after about 25 s) before the
+   fallback's 30 s or more. Fix: ``tools/settled.py`` first takes the corner's operating point with
+   mismatch switched off, then starts the sample's Newton from every node voltage of it
+   (``.nodeset``). Newton then converges in about 3 s, and two samples at slow read 120.322 and
+   131.15 Hz, within 0.005 Hz of the 100 ms fallback. Stepping options (gminsteps=100, itl1=1000,
+   srcsteps=100), nodesets of the bias nodes alone or of the capacitor nodes alone, and nodesets from
+   the tt corner did not help. On the integrator's schematic true gmin stepping still succeeds under
+   mismatch, but on the extracted netlist it does not, and stripping the parasitic capacitors from it
+   changes nothing.
+
+Operating point in the zero-current state at tt, 1.62 V, 0 C
+   The noise bench read 5.08e7 pA there and the startup bench 1000 ms, while a real power-up of the
+   same corner settles in 4.6 ms. Cause: Newton fails at that corner, and ngspice's default 10 us
+   transient fallback ends with VREF at -6e-5 V and PB at -0.013 V. The startup bench took its
+   targets from that ``op``, and .noise linearised there. Fix: every deck that takes an operating
+   point sets the 100 ms fallback, and none runs an ``op`` line only to have ``ac`` or ``noise``
+   take the operating point again. The startup bench judges settling against the mean of the last
+   5 ms of its own 30 ms power-up, refuses a probe that still drifts there, and reads 1000 ms when
+   the supply current ends under 10 I0. ``signoff/pohsi_crossings.toml`` holds startup and noise
+   rows at that corner, which now read 4.40 ms and 1.756 pA (``signoff sim
+   signoff/pohsi_crossings.toml startup`` and ``noise --corner tt_low_cold``).
+
+Ramped fallback read the noise 10% high
+   A 20 ms fallback with every source ramped in 100 us (``optran 1 1 1 10u 20m 100u``), tried to
+   save time at tt, 1.62 V, 0 C, read 1.945 pA of input noise against 1.756 pA from the 100 ms
+   fallback, and 1.08 against 1.58 pA at the output. A 30 ms ramped power-up followed by Newton from
+   its node voltages missed Newton and fell back to the 100 ms run, which read 1.756 pA again. Cause:
+   the power-up had not reached its final state at 20 ms, although the 5% bands of the startup bench
+   are met by 4.4 ms. Fix: none, the noise bench keeps the 100 ms fallback.
 
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
@@ -378,34 +309,12 @@ Well edges added twice
    reads only that.
 
 Tail loops rang on the drawn cell
-   integrator_loops read 36.2% at tt, 36.5% at slow and 36.2% at fast, against 25%. The schematic
-   without wire loads read 12.9% at tt and 13.7% at fast. Loops 6 and 7 (the X step seen at gau
-   and gal) were the worst, then loop 5 at 21.9% at tt. Cause: the source nodes of the dividers
-   carry their wells. A divider's well is 104 um2 with 49 um of edge, which is 12.5 fF of area and
-   28.8 fF of edge, so sau and sal carry 56 and 66 fF where the schematic had 5 fF. With every
-   capacitor on the five source nodes removed from the extracted netlist, the tt figure falls to
-   15.4%. With the matched cascodes and the follower drawn as well, the cell read 35.1 / 35.3 /
-   35.1% (tt / slow / fast). Four attempts:
-
-   1. Closing the wells up (one tap at each end of a divider's well, gate contacts under the first
-      gate, 0.20 um of well enclosure) took the divider's well from 153 to 104 um2 and the figure
-      from 39.8 to 36.2% at tt.
-   2. A bypass across each A shifter (XU to gau, XL to gal), tried as ideal capacitors added to
-      the extracted netlist, at rest at tt. 50 fF gave 26.2% and 150 fF gave 18.3% on loops 6 and
-      7, and loops 4 and 5 stayed at 16 to 17%.
-   3. A capacitor from each X node to VSS, tried the same way. 100 fF gave 15.8% on loops 6 and 7
-      and 15.6% on loop 5, but pair B's loop 3 rose from 17.3 to 19.8%, because IO now follows a
-      slower divider. 300 fF took loops 6 and 7 to 4% and left loop 3 at 20.1%.
-   4. MIM capacitors of 8.5 um square (about 150 fF) on XU and XL, and of 7 um square (about
-      100 fF) on db, each to VSS. This is the fix. The worst loop is now loop 1 (E-cell L at the
-      m = 30 peak) or loop 5, which the new capacitors do not slow. On the drawn cell
-      integrator_loops reads 15.0 / 15.3 / 14.2% (tt / slow / fast), 14.3% at slow with
-      ``--at temp=70`` and 14.7% at fast with ``--at vdd=1.62``. On the schematic it reads 7.9 /
-      7.8 / 7.9%. The X lines pay for it: the line delay of ``integrator_ac`` rose from 58.9 to
-      64.1 us at tt and from 65.6 to 70.3 us at fast, and f3db rose from 145.6 to 146.7 Hz at tt.
-
-   The capacitors sit in a row beside the shifter wells on one met3 bottom plate on VSS, and each
-   top plate reaches its net's track in that row's channel through met4.
+   integrator_loops read 36.2 / 36.5 / 36.2% (tt / slow / fast) on the drawn cell, against 25%.
+   Cause: each divider's source node carries its own well, so sau and sal carry 56 and 66 fF where the
+   schematic had 5 fF. Fix: MIM capacitors of about 150 fF on XU and XL and about 100 fF on db, to VSS,
+   which make the forced node dominant again. The row now reads 15.0 / 15.3 / 14.2%, and the line delay
+   of integrator_ac rose from 58.9 to 64.1 us at tt. The four attempts are in
+   ``doc/attempts/tail_loops_drawn.rst``.
 
 Operating point missed at fast on the drawn cell
    At fast the tails bench reported ``tail_failed_checks = 1``: the state read -10.6 nA at
