@@ -29,7 +29,7 @@ save v(read)
 * tools/settled.py starts Newton from this corner's nominal solution, which converges under
 * mismatch too. Should it still miss, ngspice's transient fallback must run long enough to settle:
 * its default 10 us can leave a wrong state, and 100 ms reads the same as 300 ms.
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 ac dec 50 1 10k
 let response = v(read)
 wrdata ac.txt response

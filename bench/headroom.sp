@@ -60,7 +60,7 @@ il_peak il_peak 0 {0.25n/15}
 .control
 set num_threads=1
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 op
 let vref = v(vref)

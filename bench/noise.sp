@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 * noise takes its own operating point, so there is no op line. Should Newton miss, the fallback runs
 * 100 ms, because its default 10 us can end in a state with no bias current.
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 noise v(read) iin dec 20 1 150
 setplot noise1
 wrdata noise.txt inoise_spectrum

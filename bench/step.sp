@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 save v(read) v(xdut.vref)
 * a 100 ms transient fallback where Newton misses the operating point, as in the ac bench
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 tran 5u 40m 0 20u
 let out = v(read)
 let vref = v(xdut.vref)

@@ -25,7 +25,7 @@ hread read 0 vsense 1e9
 set num_threads=1
 save v(read)
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 * low supply
 alter vdd dc=1.62

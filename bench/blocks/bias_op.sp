@@ -24,7 +24,7 @@ VPL pb_load 0 0.9
 set num_threads=1
 save vdd vref nb xdut.io2_low vdd#branch vio1#branch vio2#branch vio3#branch vpl#branch
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 op
 
 * NB diode current over I0

@@ -42,7 +42,7 @@ VIO3 io3 io_ref 0.1
 set num_threads=1
 save vref
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 tran 2u 29m
 
 * dc shifts

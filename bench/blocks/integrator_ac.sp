@@ -47,7 +47,7 @@ btemp temp 0 v=temper
 set num_threads=1
 save v(xi1.vcap) v(vref) v(temp) i(vxu) i(vxl) i(vinu) i(vinl) i(vio1) i(vsup1) i(vcr1)
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 * operating point
 op

@@ -43,7 +43,7 @@ vfbl2 xl2 ou21 0
 .control
 set num_threads=1
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 let worst = 10
 let worst_phase = 0
 let worst_device = 0

@@ -53,7 +53,7 @@ VLOAD load 0 {vload}
 set num_threads=1
 save vdd diff vsense#branch vdd#branch viu#branch vil#branch iu il out xdut.upper_out xdut.lower_out xdut.turn_out xdut.upper_gate xdut.lower_gate
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 op
 let op_rest_na = -i(vdd) / 1n
 let iu_v = v(iu)

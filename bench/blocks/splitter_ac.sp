@@ -34,7 +34,7 @@ xi2 VDD 0 vref pb nb io2 xu2 xl2 xl2 0 0 xu2 0 0 pohsi_integrator
 set num_threads=1
 save i(vsu) i(vsl) v(IN)
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 * operating point first, so a failed one stops the run
 op

@@ -38,7 +38,7 @@ set num_threads=1
 save i(vsin) i(vsu) i(vsl) i(vsplit) v(IN) v(vref) v(OU) v(OL) v(VSPLIT) v(xu1) v(xl1) v(xu2) v(xl2)
 + v(xdut.s1) v(xdut.nl2) v(xdut.s2) v(xdut.d2) v(xdut.d3) v(xdut.tu) v(xdut.ku) v(xdut.kl) v(xdut.kf)
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 tran 2m 66m 0 20u
 
 * the end of each 2 ms level, -15 to 15 nA, as a sweep of 31 points

@@ -88,7 +88,7 @@ set wr_vecnames
 
 * Newton can fail on the drawn integrator; the transient fallback then runs 100 ms, not 10 us,
 * so that it ends settled.
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 * operating point
 op

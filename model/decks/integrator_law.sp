@@ -49,7 +49,7 @@ set wr_vecnames
 
 * Newton can fail on the drawn integrator; the transient fallback then runs 100 ms, not 10 us,
 * so that it ends settled.
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 * copies against the input phases, at the end of every step
 * The lossy loop holds the state at the input, so each copy is read against its input phase. A

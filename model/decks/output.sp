@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 
 * should Newton fail, the transient fallback runs 100 ms, not 10 us, so that it ends settled
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 * response to the phase difference
 ac dec 20 1 10k
