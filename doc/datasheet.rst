@@ -105,7 +105,8 @@ at commit 162cc03 (``doc/crossings.md``); the output stage's cascode bias was wi
 only ``output_dc`` was rerun at the crossings. (3) ``signoff sim signoff/pohsi.toml thd --at mi=M``
 at commit f29cdd1 and ``make datasheet`` at commit 8d05c63 (m = 300 at tt), both on the netlists
 of ff5d198. (4) the model bench in run (1), which makes its own block runs and whole-filter .ac at each
-corner; ``make datasheet`` at commit 8d05c63 gave the same figures at tt.
+corner; ``make datasheet`` at commit 8d05c63 gave the same figures at tt. (5) ``make offset`` at
+commit 2ac6969, 24 fixed-seed mismatch samples of the startup bench at tt and at slow.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +196,13 @@ corner; ``make datasheet`` at commit 8d05c63 gave the same figures at tt.
      -
      -
      - transistors (1)
+   * - Output offset at rest, mean / sigma over mismatch (nA)
+     -
+     - 0.076 / 0.127
+     - 0.079 / 0.124
+     - not run
+     - not run
+     - transistors (5)
    * - -3 dB frequency (Hz)
      - 135 to 165 at tt (project row)
      - 145.5
@@ -300,6 +308,31 @@ ff5d198) give these yields against the gain and corner rows:
 
 One sample at slow found no operating point and counts as a miss. The specification's yield row
 covers slow at 1.62 V and 0 C only.
+
+The output current at rest is untrimmed. The startup bench on the drawn filter reads it as the mean
+of the last 5 ms of a 30 ms power-up, and ``make offset`` (run (5) of the electrical
+characteristics) takes 24 fixed-seed samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Corner
+     - Mean (nA)
+     - Sigma (nA)
+     - Range (nA)
+   * - tt (1.8 V, 27 C)
+     - 0.076
+     - 0.127
+     - -0.151 to +0.381
+   * - slow (ss, 1.62 V, 0 C)
+     - 0.079
+     - 0.124
+     - -0.147 to +0.374
+
+A sigma of 0.125 nA is a quarter of I0, or 2.5% of the peak of an m = 10 signal. The nominal runs
+(no mismatch) read -0.006 nA at tt and -0.001 nA at slow, so nearly all of the offset comes from
+mismatch.
 
 Limits of this datasheet
 ------------------------
