@@ -1,8 +1,8 @@
 Mismatch samples lost their operating point
 ===========================================
 
-This is the full record behind the entry of the same name in the design failures (Benches
-section). Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of the time,
+This is the full record behind the entry of the same name in the design failures (Benches section).
+Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of the time,
 unless the text says otherwise.
 
 The first 200-sample run at slow on the drawn integrator gave no corner in 190 of 200 samples.

@@ -2,8 +2,8 @@ Second harmonic of 1.2% at fast
 ===============================
 
 This is the full record behind the entry of the same name in the design failures (Filter response
-section). Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of the time,
-unless the text says otherwise.
+section). Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of
+the time, unless the text says otherwise.
 
 THD at fast read 1.17% at m = 10 and at m = 30 alike, nearly all second harmonic with a shift
 of the output's mean, and the DC transfer gave +14.5 and -15.4 nA for inputs of +15 and -15 nA.

@@ -1,8 +1,8 @@
 Tail loops rang on the drawn cell
 =================================
 
-This is the full record behind the entry of the same name in the design failures (Layout
-section). Figures are from ``signoff sim signoff/pohsi_integrator.toml integrator_tails --corner C`` on the
+This is the full record behind the entry of the same name in the design failures (Layout section).
+Figures are from ``signoff sim signoff/pohsi_integrator.toml integrator_tails --corner C`` on the
 drawn integrator, unless the text says otherwise.
 
 integrator_loops read 36.2% at tt, 36.5% at slow and 36.2% at fast, against 25%. The schematic

@@ -2,8 +2,8 @@ Upper tail step undone by the IN loop
 =====================================
 
 This is the full record behind the entry of the same name in the design failures (Local loops
-section). Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of the time,
-unless the text says otherwise.
+section). Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of
+the time, unless the text says otherwise.
 
 A direct step of 52 pA on the upper forced drain at rest reads 24.9% at fast and 26.2% at sf,
 1.98 V, 70 C. The tail loop itself settles in about 12 us. Most of the reading comes from IN's

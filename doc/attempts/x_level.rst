@@ -2,8 +2,8 @@ X level held down by the output level shift at hot corners
 ==========================================================
 
 This is the full record behind the entry of the same name in the design failures (Local loops
-section). Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of the time,
-unless the text says otherwise.
+section). Figures are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the netlists of
+the time, unless the text says otherwise.
 
 With the self-cascoded sinks, the headroom bench still read +0.005 V at slow and -0.056 V at sf,
 1.62 V, 0 C, because the X nodes sit one tail VSG and one shifter VSG under VDD (0.129 V at the
