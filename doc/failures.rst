@@ -213,6 +213,19 @@ Splitter benches lost their operating point on the drawn integrator
    a transient. splitter_dc walks a staircase of 1 nA levels held 2 ms each and reads the end of
    each level, splitter_step ramps to its level over 1 ms and waits 2.5 ms before its steps. The
    copy error reads as the dc sweep did where that converged (0.18% at tt, 0.77% at fast).
+   splitter_step later went back to an operating point at its level, once the fallback ran 100 ms
+   (next entry).
+
+Splitter step bench read its levels before they settled
+   splitter_step cost about 400 s of CPU a corner, most of it the 4 ms of ramp and wait before each
+   of its six cases, and it runs at 11 corners in CI. A wait of 2.5 ms in place of 4 ms left the row
+   at 14.393 / 15.676% (tt / fast), set by a case at rest, but the cases away from rest moved by up
+   to 0.5 points (out_m5 from 6.48 to 6.07% at tt). Cause: the level had not settled 1 ms after the
+   ramp, and not fully after 2.5 ms either. Taken from an operating point at the level itself, with
+   the 100 ms fallback where Newton misses (at fast), the same cases read further along the same way
+   (idle_tail2_m5 at fast: 3.50% after 1 ms, 3.87% after 2.5 ms, 4.12% settled), the bench's drift
+   check passes, and the row is unchanged. Fix: each case starts from its own operating point and
+   steps 0.5 ms later, which takes 367 s of CPU for tt and fast together against 842 s.
 
 Mismatch samples lost their operating point
    The first 200-sample run at slow on the drawn integrator gave no corner in 190 of 200 samples.

@@ -17,11 +17,11 @@ cbias nb 0 1p
 xbias VDD 0 nb vref pb io1 io2 io3 pohsi_bias
 vio3 VDD io3 0
 
-* input source, 1 TOhm || 1 pF, ramped to idc from rest, then a 5% step with 10 us edges
-* Newton's operating point away from rest can fail at fast on the drawn integrator, and ngspice's
-* transient fallback then leaves a wrong state, so each point is reached from the rest state.
-.param t0 = 4m
-iin 0 src pwl(0 0 0.5m 0 1.5m {idc} {t0+100u} {idc} {t0+110u} {idc+istep})
+* input source, 1 TOhm || 1 pF, at idc from the operating point on, then a 5% step with 10 us edges
+* Newton misses the operating point away from rest at fast on the drawn integrator. The 100 ms
+* fallback below settles it, where a ramp from rest still drifted after 2.5 ms.
+.param t0 = 0.5m
+iin 0 src pwl(0 {idc} {t0+100u} {idc} {t0+110u} {idc+istep})
 rsrc src 0 1T
 csrc src 0 1p
 vsin src IN 0
@@ -96,13 +96,13 @@ foreach idcval 0 0 5n -5n 15n -15n
   end
 
   reset
-  tran 0.2u 6.1m 0 1u
+  tran 0.2u 2.6m 0 1u
   let out = i(vsu) - i(vsl)
   let tail1 = -v(xdut.g1)
   let tail2 = -v(xdut.g2)
 
   * windows after t0, as sample masks (maxstep 1 us)
-  let t = time - 4m
+  let t = time - 0.5m
   let early = (t ge 10u) * (t le 30u)
   let before = (t ge 60u) * (t le 100u)
   let after = (t gt 100u) * (t le 1.1m)
