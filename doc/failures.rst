@@ -342,6 +342,16 @@ Operating point missed at fast on the drawn cell
    again. After the rerun every observed step is back at about 2 mV, as at the points that need
    no rerun.
 
+Tails bench reruns from a transient operating point
+   The tails bench's reruns of a missed point (10 ms of settling at 0.5 us steps) cost up to 470 s
+   at tt, 1.98 V, 70 C. We tried rerunning from a 100 ms transient operating point with Newton
+   skipped (``optran 0 0 0 100u 100m 0``). At tt, 1.98 V, 70 C it read 14.091% against 14.089% in
+   a third of the time, but at fast it ended at -141.9 nA for dphase = 15, and with the sources
+   ramped in 100 us at 2.58 nA for dphase = 5. Cause: from zero the cell can settle into a wrong
+   state at a DC input. Fix: none, the 10 ms rerun stays. The trial showed that a point still missed
+   after its rerun was only printed (tail_failed_checks) and no row read it, so such a point now
+   sets the row's figure to 999%.
+
 Model
 -----
 

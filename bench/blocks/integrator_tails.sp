@@ -130,6 +130,10 @@ end
 
 * loops by number: 1 E-cell L, 2 E-cell U, 3 pair B, 4 pair AU, 5 pair AL (VREF step),
 * 6 pair AU, 7 pair AL (X step)
+* a point still missed after settling, or a step too small to read, must fail the row
+if failed > 0
+  let worst = 999
+end
 echo tail_overshoot_pct = $&worst
 echo tail_worst_loop = $&worst_node
 echo tail_worst_dphase_na = $&worst_phase
