@@ -225,7 +225,10 @@ Splitter step bench read its levels before they settled
    the 100 ms fallback where Newton misses (at fast), the same cases read further along the same way
    (idle_tail2_m5 at fast: 3.50% after 1 ms, 3.87% after 2.5 ms, 4.12% settled), the bench's drift
    check passes, and the row is unchanged. Fix: each case starts from its own operating point and
-   steps 0.5 ms later, which takes 367 s of CPU for tt and fast together against 842 s.
+   steps 0.5 ms later, which takes 367 s of CPU for tt and fast together against about 840 s.
+   Because a transient operating point from zero can settle the drawn integrator in a wrong state
+   (see "Tails bench reruns from a transient operating point"), the bench also fails a case whose
+   output before the step is more than 5% plus 0.3 nA away from its input.
 
 Mismatch samples lost their operating point
    The first 200-sample run at slow on the drawn integrator gave no corner in 190 of 200 samples.

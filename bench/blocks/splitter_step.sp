@@ -111,6 +111,13 @@ foreach idcval 0 0 5n -5n 15n -15n
   let after2 = t gt 1.1m
   let final2 = t ge 2.0m
 
+  * the output must carry the input before the step, or the operating point landed in a wrong state
+  let state = mean(out * before) / mean(before)
+  if abs(state - d) > 0.05 * abs(d) + 0.3n
+    echo "operating point at $point missed, output $&state A"
+    set worst = 999
+  end
+
   * an unsettled operating point shows as drift before the step
   let instep = mean(out * final) / mean(final) - mean(out * before) / mean(before)
   let drift = abs(mean(out * before) / mean(before) - mean(out * early) / mean(early)) / abs(instep)
