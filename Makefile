@@ -10,10 +10,10 @@ GDS := build/gds/pohsi_integrator.gds
 WELLS := build/gds/pohsi_integrator_wells.txt
 
 .PHONY: sim check test signoff headroom blocks pending layout extracted layout-png mismatch crossings \
-	datasheet
+	datasheet offset
 
-# main job: ac and thd at the typical corner
-sim:
+# main job: ac and thd at the typical corner, on the drawn integrator's extracted netlist
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0
 
@@ -31,11 +31,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-headroom:
+headroom: extracted
 	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner --samples 0; done
 
 # every block bench at every corner, while designing
-blocks:
+blocks: extracted
 	for bench in $(BLOCK_BENCHES); do for corner in tt slow fast; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
 
@@ -70,6 +70,20 @@ mismatch: extracted
 		> build/mismatch/slow_70.txt
 	cat build/mismatch/slow_70.txt
 
+# output offset at rest: 24 mismatch samples of the startup bench at tt and at slow
+# bench/offset.toml holds the sampled row, so that CI does not run it.
+OFFSET_SAMPLES ?= 24
+OFFSET_JOBS ?= 3
+offset: extracted
+	mkdir -p build/offset
+	@for corner in tt slow; do \
+		$(SIGNOFF) sim bench/offset.toml startup --corner $$corner --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+			--out build/offset/$$corner > build/offset/$$corner.log 2>&1 \
+			|| echo "signoff sim exited non-zero at $$corner, see build/offset/$$corner.log"; \
+		$(PYTHON) tools/offset.py build/offset/$$corner/spec/startup --samples $(OFFSET_SAMPLES) \
+			> build/offset/$$corner.txt || exit 1; \
+		echo "$$corner:"; cat build/offset/$$corner.txt; done
+
 # crossed corners, outside CI
 # Each entry is name/configuration/corner/settings, with + between settings. The locked processes
 # at another supply or temperature run on the locked corners, the others on pohsi_crossings.
@@ -99,7 +113,7 @@ $(SIGNOFF) sim signoff/$$2.toml $$5 --corner $$3 $$settings --samples 0 -j 1 \
 endef
 export CROSSING_JOB
 
-crossings:
+crossings: extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings/logs
 	@for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

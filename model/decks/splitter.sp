@@ -46,10 +46,9 @@ set wr_vecnames
 
 * Newton can fail on the drawn integrator; the transient fallback then runs 100 ms, not 10 us,
 * so that it ends settled.
-optran 1 1 1 10u 100m 0
+optran 1 1 1 100u 100m 0
 
 * response
-op
 ac dec 20 1 10k
 let s = i(vsu) - i(vsl)
 let s_re = real(s)
