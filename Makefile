@@ -53,13 +53,14 @@ layout-png: layout
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/pohsi_integrator.png
 
 # 200 mismatch samples of the ac bench at slow and at its hot crossing, where f3db is lowest
+# The slow run names temp=0 so that it leaves out the hot crossing row's own samples.
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS ?= 4
 # a sample that the simulator fails is a miss: tools/mismatch.py names it, and fails on a missing sample
 MISMATCH_NOTE := signoff sim: some runs failed; tools/mismatch.py counts each as a miss
 mismatch: extracted
 	mkdir -p build/mismatch
-	$(SIGNOFF) sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow --at temp=0 --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
 		--out build/mismatch/slow || echo "$(MISMATCH_NOTE)"
 	$(PYTHON) tools/mismatch.py build/mismatch/slow/spec/ac --samples $(MISMATCH_SAMPLES) \
 		> build/mismatch/slow.txt

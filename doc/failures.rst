@@ -355,6 +355,47 @@ Tails bench reruns from a transient operating point
    after its rerun was only printed (tail_failed_checks) and no row read it, so such a point now
    sets the row's figure to 999%.
 
+Dummies on the split E-cell wells overshot the tail loop at fast
+   With a dummy at each end of the split sl and su wells, the E-cell L tail loop overshot 25.4% at
+   fast at the m = 30 peak (integrator_tails; tt 21.6%, slow 21.1%). Cause: the split wells doubled
+   the source-node capacitance (sl from 33 to 77 fF, about 24 fF of well and 20 fF of wiring), and
+   the sl trunk ran 1.25 um beside the dl trunk (8.1 fF). Fix: a well tap at each end of an E-cell
+   half in place of the dummies, and the loop-source and tail-gate trunks placed first with 2 um to
+   their neighbours. The loop then reads 18.8% at fast.
+
+A tap rule that larger devices outgrew
+   Taps went only at well ends and after strips wider than 11 um, so 40/8 trial devices in one
+   finger left parts of a divider well more than 14.5 um from a tap. Fix: a tap goes in ahead of
+   any strip that would end out of reach.
+
+Mismatch sizing
+---------------
+
+Figures in this section are from the sizing runs recorded in the mismatch note (``doc/mismatch.rst``),
+on the one-row floorplan that came before the common-centroid one.
+
+Long-channel dividers shorted their wells
+   With L above 10.4 um every strip of the old one-row floorplan got a tap after it, and the layout
+   script took the second tap as the well's start, which left the leading tap and dummy in the
+   substrate. LVS read 34 nets in the layout against 37 in the schematic, with pfet bodies on VSS.
+   Fix: divider sizes that stay inside one well's tap reach (25/2). Long channels were not tried
+   again on the common-centroid floorplan.
+
+Dividers at 40/2 with pair B at 160/2 did not draw
+   Taps sat only at a well's ends, so part of the diffusion was 22.5 um from a tap (rule 14.5 um).
+   Fix: about 90 um2 of gate per well in that floorplan, which led to 25/2 for a2 and b2.
+
+X-node tail loops rang after a2 grew
+   The 25/2 a2 devices put about 100 fF more gate on sau and sal, and integrator_loops read 24.1%
+   at tt and 26.9% at fast on the extracted cell. Fix: the MIMs on XU and XL from 8.5 to 11 um
+   square (about 240 fF), which gave 17.0% worst over tt, slow and fast.
+
+Corner spread wider with L = 2 in every ratio
+   With a2 and b2 at 25/2 the hot slow crossing (ss, 1.62 V, 70 C) sits at 0.796 of tt against
+   0.817 before, so it stays near 120 Hz although tt rose to 150 Hz. The cause is thought to be the
+   temperature behaviour of the L = 2 devices against the old L = 1, and is not confirmed. A 45/1
+   variant read 0.829 of tt on nominal runs at tt and at that crossing only. Not fixed yet.
+
 Model
 -----
 
