@@ -216,9 +216,10 @@ schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, c
        crossing
    * - Larger divider devices would remove the X-node loops' damping
      - serious
-     - The divider sizes stay (a1 and b1 20/2, a2 and b2 10/1)
+     - The divider sizes stayed while the specification was built. When a2 and b2 later grew to
+       25/2, the MIMs on XU and XL went from 8.5 to 11 um square
      - row integrator_loops at every corner and crossing, on the extracted netlist
-     - see below
+     - see "Review of the release" below
    * - Magic extracts half of each small well's capacitance (120 aF/um2, no edge)
      - moderate
      - The integrator is simulated from the project's own netlist: Magic's, with each n-well's edge

@@ -315,3 +315,47 @@ The sigma is 4.4 to 4.9% against the 4.9% that ``mult`` predicted on the schemat
 Its 40-sample project row (mismatch_slow_hot, at least 0.95) read 0.975 in the same run, since
 its samples are the first 40 of these. A sigma of 4% is still open, for the floorplan reason
 given above.
+
+On the common-centroid cell
+---------------------------
+
+The runs above were made on the one-row floorplan. The same sizes were then drawn in common
+centroid (each divider and E-cell device split across two wells of its net, the U and L dividers
+mirrored about pair B), which adds well edge to the loop source nodes and lifts f3db a little.
+The yield runs were repeated on that extracted cell at commit f9e2d49, with the commands above and
+``-j 3``:
+
+.. list-table:: 200 samples, common-centroid extracted integrator, commit f9e2d49
+   :header-rows: 1
+
+   * - Corner
+     - Nominal f3db
+     - Mean f3db
+     - Sigma
+     - Met
+     - Worst sample
+   * - ss, 1.62 V, 70 C, MIM high
+     - 121.2 Hz
+     - 121.2 Hz
+     - 4.12%
+     - 195 of 200 (97.5%)
+     - 123, 107.9 Hz
+   * - ss, 1.62 V, 0 C, MIM high (slow)
+     - 138.8 Hz
+     - 138.7 Hz
+     - 4.56%
+     - 200 of 200 (100%)
+     - 123, 121.7 Hz
+
+The misses at the hot slow crossing are samples 30, 123, 132, 143 and 172, all on the low side of
+110 Hz. The row mismatch_slow_hot takes the first 40 samples, of which 39 meet (0.975 against its
+bar of 0.95). Nominal f3db on this cell reads 150.9 Hz at tt, 138.8 Hz at slow and 159.4 Hz at
+fast, 121.2 Hz at ss, 1.62 V, 70 C, and 182.8 and 158.6 Hz at ff, 1.62 V, 0 and 70 C
+(``signoff sim signoff/pohsi.toml ac --corner tt,slow,fast --samples 0`` at f9e2d49). The crossed
+corners of ``signoff/pohsi_crossings.toml`` on this cell are in the crossing table
+(``doc/crossings.md``) and in CI's run of that configuration.
+
+A sigma of 4% at slow is not reached (4.56%). The contributor table says where the rest sits: the
+divider devices could now grow further, because the split wells take larger devices (a trial at
+a1 and b1 40/8, a2 and b2 20/4 drew clean), and the phase copies hold about a tenth of the
+variance once the dividers are large.

@@ -28,7 +28,7 @@ corner. Three integrators form the Bessel section by the systematic synthesis of
 With the corner normalised to one, x1' = a (u - x1), x2' = k (x1 - x3) and x3' = d (x2 - x3), with
 a = 1.3227, k = 1.0004 and d = 2.0948. Each state is a current x = I_DC sinh((Vcap - VREF)/(n VT)),
 and each integrator's coefficient is its Io over n VT C. The three capacitors are equal (10 MIM units
-of 29 um square, 16.8 pF at typical) and the coefficients come from Io1 : Io2 : Io3 = 8 : 6 : 13.
+of 28.76 um square, 16.5 pF at typical) and the coefficients come from Io1 : Io2 : Io3 = 8 : 6 : 13.
 
 ## Results
 
