@@ -272,6 +272,19 @@ Ramped fallback read the noise 10% high
    the power-up had not reached its final state at 20 ms, although the 5% bands of the startup bench
    are met by 4.4 ms. Fix: none, the noise bench keeps the 100 ms fallback.
 
+CI over its time
+   CI took 27 minutes and about 170 CPU-minutes at the release. At commit 98b796c, with the ac
+   bench's nodesets in, ``signoff run`` used 5,940 CPU seconds on ``signoff/pohsi.toml``, 7,351 on
+   ``signoff/pohsi_crossings.toml`` and 609 on ``signoff/pohsi_integrator.toml`` (two jobs each).
+   Cause: the block rows run at every corner of both whole-filter configurations, so splitter_step
+   runs at 11 corners (about 4,100 s), integrator_tails at 14 (about 2,500 s, most of it the 10 ms
+   reruns at hot corners), thd at 22 runs, and the model bench at 4, about 365 s each of which some
+   140 s is the fit. Fix so far: thd and function read the same figures from 100 ms and 30 ms
+   shorter runs, splitter_step takes each level from its own operating point, the fallback runs
+   in 100 us steps (the noise at tt, 1.62 V, 0 C read 1.7563 pA in 74 s against 1.7561 pA in 204
+   s), and no deck takes an operating point twice. A clean-clone ``.ci/run`` of 2b1ffdc then took
+   65 minutes and 200 CPU-minutes on a machine loaded by other jobs, still over the aim.
+
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
    the simulator's tolerance or the slow drift, so the overshoot readings were noise (22% false).

@@ -102,8 +102,10 @@ Other jobs, outside CI:
 | KLayout's Python module (`$PYTHON_EXE`), Magic, netgen | the integrator's layout script, and DRC, LVS and extraction through signoff |
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
-`.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. signoff's last line is
-its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
+`.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. On a clean
+clone of commit 2b1ffdc it took 65 minutes of wall time and 200 CPU-minutes (user time) on this
+8-core machine, which other jobs kept at a load of 11 to 13, so it is still over the 20 minutes and
+60 CPU-minutes that CI aims at. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
 `signoff/pohsi.toml` and `signoff/pohsi_integrator.toml`. On `signoff/pohsi_crossings.toml` it ends
 SIGNOFF OPEN, because two project rows stay unmet at sf, 1.62 V, 0 C (x_node_margin, -0.034 V, and
 headroom_margin, -0.018 V). Three recorded attempts (`doc/attempts/`) leave them out of reach, and
