@@ -261,7 +261,9 @@ says otherwise.
      - serious
      - ``sim`` builds the extracted integrator first
      - ``.ci/run`` runs ``make sim`` and then ``make check`` on its clean checkout
-     - RESULT_17
+     - The clean-clone ``.ci/run`` of commit 776648a (empty HOME) ran ``make sim``,
+       which built the extracted integrator and read 150.92 Hz and 0.247% THD (m = 10) at tt, then
+       ``make check``
    * - At tt, 1.62 V, 0 C Newton fails and ngspice's 10 us transient operating point lands in the
        zero-current state, so the startup bench read 1000 ms and the noise bench 5.08e7 pA
      - serious
@@ -270,7 +272,8 @@ says otherwise.
        power-up, and a circuit that never starts fails it
      - rows startup (20 ms) and noise (5 pA, stretch) at tt_low_cold in
        ``signoff/pohsi_crossings.toml``
-     - RESULT_18
+     - startup 4.40 ms and noise 1.756 pA at tt, 1.62 V, 0 C (``signoff sim
+       signoff/pohsi_crossings.toml startup|noise --corner tt_low_cold``, commit 2b1ffdc)
    * - CI took 27 min and about 170 CPU-minutes, most of it in the ac bench's mismatch samples,
        each of which missed Newton and ran the 100 ms fallback
      - moderate
@@ -288,7 +291,9 @@ says otherwise.
        capacitor's unit is 28.76 um square for 150 Hz
      - ``make mismatch`` (200 samples at slow and at slow with 70 C); row mismatch_slow_hot
        (40 samples, at least 95%) in ``signoff/pohsi.toml``
-     - RESULT_20
+     - f3db 150.9 Hz at tt. 200 of 200 samples at slow (sigma 4.56%) and 195 of 200 at
+       slow with 70 C (97.5%, sigma 4.12%, lowest 107.9 Hz), commit f9e2d49; the row's first 40
+       samples read 39 of 40. The sigma of 4% is not reached (mismatch note)
    * - The drawn loops were not in common centroid, so a gradient along the row of wells unbalanced
        U against L and the dividers against B
      - moderate
@@ -298,13 +303,16 @@ says otherwise.
        took the E-cell tail loop to 25.4% at fast (design failures)
      - LVS and DRC in ``signoff/pohsi_integrator.toml``; integrator_loops at every corner and
        crossing
-     - RESULT_21
+     - SIGNOFF PASS for the drawn cell (DRC clean, LVS matches 65 devices after netgen
+       merges 177 fingers); the ten loop devices share one centroid. integrator_loops at most
+       22.1% (fast) at tt, slow and fast and 21.8% over the eight crossed corners, against 25%
    * - The datasheet gave no output offset, which is untrimmed
      - minor
      - The startup bench prints the rest output (offset_na) after its power-up, and ``make offset``
        runs it over 24 mismatch samples at tt and at slow
      - datasheet, electrical table
-     - RESULT_22
+     - mean 0.076 and 0.079 nA, sigma 0.127 and 0.124 nA at tt and slow (24 samples each,
+       ``make offset`` at commit 2ac6969, before the dividers grew)
    * - The plan's mismatch budget gave the divider pairs about 1/sqrt(3) of each coefficient's
        error, while the Bessel corner moves by 0.48, 0.78 and -0.26 of a, k and d
      - moderate
@@ -312,10 +320,16 @@ says otherwise.
        area scaled 16 times through the kit's ``mult`` parameter, samples paired), which gives
        pair B 67% of the variance, a1 18% and a2 19%
      - contributor table in the mismatch note; ``make mismatch``
-     - RESULT_26
+     - pair B 67%, a1 18% and a2 19% of the variance at the old sizes; the phase copies
+       about 10% once the dividers are large. Sigma 7.5% to 4.9% on the schematic with a2 and b2
+       at 25/2, 4.56% on the drawn cell
 
 Mismatch record
 ---------------
+
+This record is of the sizes before the resizing (divider pairs at 20/2 and 10/1, one row of wells).
+The current record, on the common-centroid cell with a2 and b2 at 25/2, is in the mismatch note
+(``doc/mismatch.rst``).
 
 ``make mismatch`` runs the ac bench on 200 fixed-seed mismatch samples at slow and at slow with
 70 C, the crossing where f3db is lowest (119.1 Hz nominal), and ``tools/mismatch.py`` gives the
