@@ -236,6 +236,79 @@ schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, c
      - the model reads 145.5 Hz at tt. With the fault the transistors read 100.4 Hz at tt, so the
        locked f3db rows fail too once the layout is rebuilt
 
+Review of the release
+---------------------
+
+The release was reviewed by running it as a new user would (``make sim`` on a fresh clone, CI on a
+clean clone with an empty HOME), by a crossing study at twelve corners, by power-up from supply
+ramps, by reading the netlists, layout script and picture, and by timing the benches. The cases
+below were raised. Figures are from the drawn integrator's extracted netlist with the other blocks
+on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result today
+   * - ``make sim`` failed on a fresh clone: the ac bench needs the extracted integrator, which only
+       ``make check`` built
+     - serious
+     - ``sim`` builds the extracted integrator first
+     - ``.ci/run`` runs ``make sim`` and then ``make check`` on its clean checkout
+     - the clean-clone ``.ci/run`` of commit 2b1ffdc ran both and passed
+   * - At tt, 1.62 V, 0 C Newton fails and ngspice's 10 us transient operating point lands in the
+       zero-current state, so the startup bench read 1000 ms and the noise bench 5.08e7 pA
+     - serious
+     - Every bench that takes an operating point has a 100 ms transient fallback and no ``op`` line
+       ahead of ``ac`` or ``noise``. The startup bench judges settling against the end of its own
+       power-up, and a circuit that never starts fails it
+     - rows startup (20 ms) and noise (5 pA, stretch) at tt_low_cold in
+       ``signoff/pohsi_crossings.toml``
+     - startup 4.40 ms, noise 1.756 pA (commit 2b1ffdc)
+   * - CI took 27 min and about 170 CPU-minutes, most of it in the ac bench's mismatch samples,
+       each of which missed Newton and ran the 100 ms fallback
+     - moderate
+     - The ac bench (``tools/settled.py``) first takes its corner's operating point with mismatch
+       off and starts Newton from it through ``.nodeset`` (about 3 s a sample against about 170 s).
+       The thd and function transients are shorter with the same figures, and splitter_step starts
+       from its operating point
+     - CI time in the README
+     - not met: 65 min and 200 CPU-minutes for a clean-clone run on a loaded machine. The block
+       rows at eleven corners, the tails bench's reruns and the model bench now take most of it
+   * - At ss, 1.62 V, 70 C (a legal corner) 31 of 200 samples missed 110 Hz (84.5%), and tt sat at
+       145.8 Hz
+     - serious
+     - Open. A resizing from the contributor table (a2 and b2 at 25/2, f3db centred at 150 Hz) read
+       195 of 200 at that corner and 200 of 200 at slow, but it is not in the netlists because the
+       model bench's integrator deck then failed at slow (mismatch note, design failures)
+     - ``make mismatch``
+     - unchanged: 84.5% at slow with 70 C, 145.8 Hz at tt
+   * - The drawn loops were not in common centroid, so a gradient along the row of wells unbalanced
+       U against L and the dividers against B
+     - moderate
+     - Open. A common-centroid drawing (the loop row and its mirror image, every divider and E-cell
+       device split across two wells of its net) passed DRC, LVS and integrator_loops, and waits
+       with the resizing
+     - LVS and DRC in ``signoff/pohsi_integrator.toml``
+     - the landed cell keeps one row of wells
+   * - The datasheet gave no output offset, which is untrimmed
+     - minor
+     - The startup bench prints the rest output (offset_na) after its power-up, and ``make offset``
+       runs it over 24 mismatch samples at tt and at slow
+     - datasheet, electrical table
+     - mean 0.076 and 0.079 nA, sigma 0.127 and 0.124 nA at tt and slow (commit 2ac6969)
+   * - The plan's mismatch budget gave the divider pairs about 1/sqrt(3) of each coefficient's
+       error, while the Bessel corner moves by 0.48, 0.78 and -0.26 of a, k and d
+     - moderate
+     - A contributor table measured on the schematic (each group's mismatch area scaled 16 times
+       through the kit's ``mult`` parameter, samples paired)
+     - contributor table in the mismatch note
+     - pair B 67%, a1 18% and a2 19% of the f3db variance at slow; the phase copies about 10% once
+       the dividers are large
+
 Mismatch record
 ---------------
 

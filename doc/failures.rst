@@ -374,6 +374,15 @@ Model
 Figures in this section are from ``signoff sim signoff/pohsi.toml model --corner C`` on the drawn
 integrator's extracted netlist, or from the model refitted to the runs that command left.
 
+Model integrator deck in a wrong state with the larger dividers
+   With a2u, a2l and b2 at 25/2 on the common-centroid cell, a clean-clone run of
+   ``signoff/pohsi.toml`` met 32 of its 33 rows, but the model bench stopped at slow ("slope factor
+   or capacitance is not positive"). Newton failed on the integrator deck and its 100 ms transient
+   fallback ended with integrator 1's Icosh at -0.58 nA; with 10 us fallback steps every phase
+   current came out negative. The whole filter's ac bench settles at the same corner (138.8 Hz),
+   so the deck's own operating point is at fault, not the cell. Fix: none yet, so the resizing
+   stays out of the netlists (mismatch note).
+
 Block laws read from DC sweeps
    The first model bench took each block's large-signal law from ``dc`` sweeps of its input. At
    fast the splitter's sweep returned negative phase currents at 1.5, 2.5 and 3.5 nepers and 463 nA

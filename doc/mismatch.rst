@@ -1,0 +1,373 @@
+Mismatch of the corner
+======================
+
+The f3db of pohsi is set by three integrator coefficients, and each coefficient is a ratio of
+weak-inversion currents in the integrator's two dividers (devices a1u, a2u, a1l, a2l) and its
+reference pair B (b1, b2). A VT error between two of these devices moves the coefficient by
+sigma(dVT)/(n VT), about 3% per millivolt at 0 C, so the dividers set most of the f3db spread.
+
+Contributor table
+-----------------
+
+The table was made on the schematic at the slow corner (ss, 1.62 V, 0 C, MIM high) with the ac
+bench, 40 fixed-seed samples a run, at commit c842055 (the sizes of 98b796c). Each run gives one
+matched group ``mult=16``. In the kit's pfet_01v8 and nfet_01v8 models ``mult`` is the
+mismatch-area parameter: it enters only the VT mismatch term, as
+``AGAUSS(0,1,1)/sqrt(l*w*mult)``, so a device with ``mult=16`` keeps its size, capacitance and
+operating point and has the VT mismatch of 16 times its gate area. We checked this on a single
+10/1 pfet_01v8 pair at tt: the random VT offsets of -2.352 and +0.552 mV became -0.588 and
++0.138 mV with ``mult=16``, and the nominal current did not move. Because a sample's seed draws
+the same numbers for every device as long as the devices keep their order, the samples stay
+paired from run to run, and a group's share of the f3db variance is
+
+   share = (var_all - var_group16) / (1 - 1/16) / var_all
+
+The scaled copies were generated outside the project (``mult`` is never committed), and each run
+was
+
+.. code-block:: sh
+
+   signoff sim signoff/pohsi.toml ac --corner slow --samples 40 -j 3 --schematic --out RUN
+
+With every device at its own area the 40 samples read a mean of 129.6 Hz and a sigma of 7.46%.
+The extracted integrator of the same commit, where each finger draws its own VT, read 132.0 Hz and
+7.39% over the same 40 seeds, so the schematic stands in for the extraction here.
+
+The first pass scaled one group at a time against that full set. Its small shares sit within the
+noise of the cross terms, which is about 9% of the variance with 40 samples. A second pass
+therefore scaled all divider devices (a1, a2 and B) by 16 as a base, which leaves a sigma of
+2.97% (16.8% of the full variance), and then scaled each small group on top of that base, where
+the cross terms are four times smaller.
+
+.. list-table:: Share of the f3db variance at slow, schematic, 40 samples a run
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - First pass
+     - Second pass
+   * - Divider a1
+     - a1u, a1l (20/2)
+     - 17.8%
+     -
+   * - Divider a2
+     - a2u, a2l (10/1)
+     - 19.2%
+     -
+   * - Pair B
+     - b1 (20/2), b2 (10/1)
+     - 66.8%
+     -
+   * - All dividers together
+     - a1, a2 and B
+     -
+     - 88.7%
+   * - NMOS phase copies and Icap_L mirror
+     - xmu0 to xmu3, xmuc, xml0 to xml3, xmlc, xmc0, xmc1
+     - -2.4%
+     - 9.7%
+   * - Bias Io units and their reference
+     - XNB1 to XNB6, XIO1_*, XIO2_*, XIO3_*
+     - 1.3%
+     - 0.7%
+   * - E-cells
+     - q1 to q4
+     - 0.0%
+     - 0.2%
+   * - Splitter
+     - every device of pohsi_splitter
+     - 0.4%
+     - 0.0%
+   * - Output stage
+     - every device of pohsi_output
+     - 0.0%
+     - not run
+   * - Rest
+     - tails, shifters, cascodes, followers and I_DC sinks of the integrator, and the rest of
+       the bias block
+     - -0.2%
+     - 0.0%
+
+The divider shares agree with a weak-inversion estimate. With sigma(VT) = 5.86 mV um / sqrt(WL),
+each device adds a variance in proportion to one over its area, the a devices count half
+because U and L average, and pair B counts in full because both phases share it. That gives a1,
+a2 and B shares of 7, 27 and 67% of the divider variance, and the measured first pass (18, 19 and
+67%) differs only by the noise noted above. Pair B is the largest term because its 10 um2 b2 is
+not averaged.
+
+Resizing not yet in the netlists
+--------------------------------
+
+The sections below record a resizing (a2u, a2l and b2 at 25/2, X-node MIMs at 11 um square,
+integrating capacitor units of 28.76 um) and a common-centroid drawing of the loops that were
+built and measured on their own branches of work but are not in ``ip/`` or ``layout/`` yet. With
+them every row of ``signoff/pohsi.toml`` was met in a clean-clone run except model_agreement at
+slow, where the model bench's integrator deck took an operating point with negative phase
+currents (design failures, "Model integrator deck in a wrong state with the larger dividers"), and
+the capacitor fault's patch had to follow the new unit. The netlists therefore keep the sizes
+of the contributor table above, whose record is the one in the design review.
+
+Sizes
+-----
+
+The dividers had to grow inside the drawn floorplan, which puts each divider pair and pair B in
+one well with a dummy at each end and taps only at the well's ends. With 5 um fingers and a tap
+reach of 14.5 um, a well holds about 90 um2 of gate, and every long-channel option tried with
+L above 10.4 um (which would place a tap after every finger) shorted the wells to VSS in the
+drawing. The layout script was run on every candidate before any simulation.
+
+Within that limit the variance is least with equal areas on both devices of a pair, and the
+coefficient keeps its value at every corner only if b1 has the geometry of a1 and b2 that of
+a2. We kept a1 and b1 at 20/2 and took a2u, a2l and b2 from 10/1 to 25/2 (50 um2, W/L 12.5
+against 10, so VSG falls by about 7 mV). Now every device of the three ratios has L = 2, and the
+subthreshold slopes of the two pairs match as well.
+
+.. list-table:: Prediction with ``mult`` on the schematic at slow, 40 samples
+   :header-rows: 1
+
+   * - Case
+     - a1
+     - a2
+     - b1
+     - b2
+     - f3db sigma
+   * - Sizes of 98b796c
+     - 1
+     - 1
+     - 1
+     - 1
+     - 7.46%
+   * - Chosen sizes (a2 and b2 at 25/2)
+     - 1
+     - 5
+     - 1
+     - 5
+     - 4.91%
+   * - Long-channel dividers, not drawable
+     - 1.31
+     - 5.25
+     - 5.25
+     - 21
+     - 3.65%
+   * - Twice that on a
+     - 2.63
+     - 10.5
+     - 5.25
+     - 21
+     - 3.34%
+   * - Every divider device
+     - 16
+     - 16
+     - 16
+     - 16
+     - 2.97%
+
+So the floorplan as drawn cannot reach a sigma of 4%. The phase copies (9.7%) and the dividers at
+16 times their area still leave 2.97%, and a 4% sigma at slow needs about 2.5 times the divider
+area that a well now holds, which a floorplan with each group split over two wells of the same
+net could take.
+
+Compensation and line delay
+---------------------------
+
+The larger a2 devices put about 100 fF more gate on sau and sal, and the X-step tail loops
+(loops 6 and 7 of integrator_tails) rose from about 15% to 24.1% at tt and 26.9% at fast on the
+extracted cell. The MIMs on XU and XL went from 8.5 to 11 um square (about 240 fF), after which
+``signoff run signoff/pohsi_integrator.toml`` passes DRC, LVS and integrator_loops, with a worst
+overshoot of 17.0% over tt, slow and fast. The MIM on db stays at 7 um square, because pair B's
+loop 3 reads 15.2% at tt.
+
+``signoff sim signoff/pohsi.toml integrator_ac`` on the extracted cell reads a line delay of
+79.4 us at tt and 84.1 us at fast, against 75.9 us at tt for the sizes of 98b796c. The step bench
+reads 1.90, 1.98 and 1.86% overshoot at tt, slow and fast, inside the 3% row.
+
+Corner
+------
+
+C was set after the sizes and the compensation. With 29 um units f3db read 147.2 Hz at tt, and
+with 28.7 um units 150.8 Hz, so f3db goes about as C to the power -1.15 here. The integrating
+capacitor is now 10 units of 28.76 um square, and f3db reads 150.04 Hz at tt on the extracted
+cell.
+
+The spread over the corners comes from nominal runs of the ac bench (``--samples 0``) on the
+extracted integrator at commit 33f1fb9, with ``signoff/pohsi.toml`` for the locked processes and
+``signoff/pohsi_crossings.toml`` for the others.
+
+.. list-table:: f3db at each corner, extracted integrator
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - MIM
+     - f3db
+   * - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - 150.0 Hz
+   * - ss (slow)
+     - 1.62 V
+     - 0 C
+     - high
+     - 139.9 Hz
+   * - ss
+     - 1.62 V
+     - 70 C
+     - high
+     - 119.4 Hz
+   * - ss
+     - 1.62 V
+     - 0 C
+     - low
+     - 182.9 Hz
+   * - ff (fast)
+     - 1.98 V
+     - 70 C
+     - low
+     - 156.9 Hz
+   * - ff
+     - 1.62 V
+     - 0 C
+     - low
+     - 183.6 Hz
+   * - ff
+     - 1.62 V
+     - 70 C
+     - low
+     - 156.1 Hz
+   * - ff
+     - 1.98 V
+     - 70 C
+     - high
+     - 120.3 Hz
+   * - tt
+     - 1.62 V
+     - 0 C
+     - typical
+     - 159.4 Hz
+   * - tt
+     - 1.98 V
+     - 70 C
+     - typical
+     - 136.5 Hz
+   * - sf
+     - 1.62 V
+     - 0 C
+     - typical
+     - 159.2 Hz
+   * - sf
+     - 1.98 V
+     - 70 C
+     - typical
+     - 136.6 Hz
+   * - fs
+     - 1.62 V
+     - 0 C
+     - typical
+     - 159.5 Hz
+   * - fs
+     - 1.98 V
+     - 70 C
+     - typical
+     - 136.2 Hz
+
+The corners span 119.4 to 183.6 Hz. Scaled to the same 150 Hz centre, the sizes of 98b796c
+spanned about 122.6 to 178.4 Hz, so the spread has widened by about 3% at each end. The hot slow
+crossing's mean therefore sits 1.8 sigma above 110 Hz (mismatch run below), where 122.5 Hz would
+have given 2.3 sigma.
+
+The widening comes with L = 2 on a2 and b2. A variant with a2u, a2l and b2 at 45/1 (which also
+draws, at 5% more f3db variance than 25/2) read 139.5 Hz at tt, 140.9 Hz at tt, 1.62 V, 0 C and
+115.6 Hz at ss, 1.62 V, 70 C with the 29 um units, so its hot slow crossing sits at 0.829 of tt
+against 0.796 for 25/2 and 0.817 for 10/1. Centred at 150 Hz it would put that crossing near
+124 Hz. That variant was run at these three corners only, and its tail loops, line delay and
+yield are not measured.
+
+Yield
+-----
+
+The yield runs use the extracted integrator at commit 33f1fb9, 200 fixed-seed samples of the ac
+bench each, read by ``tools/mismatch.py``. A sample meets when its gain is within 1 dB and its
+f3db within 110 to 200 Hz.
+
+.. code-block:: sh
+
+   signoff sim signoff/pohsi.toml ac --corner slow --at temp=70 --samples 200 -j 3 --out RUN
+   signoff sim signoff/pohsi.toml ac --corner slow --at temp=0 --samples 200 -j 3 --out RUN
+   python3 tools/mismatch.py RUN/spec/ac --samples 200
+
+The slow run names ``temp=0`` so that it does not also run the 200 samples of the hot crossing's
+row.
+
+.. list-table:: 200 samples, extracted integrator, commit 33f1fb9
+   :header-rows: 1
+
+   * - Corner
+     - Nominal f3db
+     - Mean f3db
+     - Sigma
+     - Met
+     - Worst sample
+   * - ss, 1.62 V, 70 C, MIM high
+     - 119.4 Hz
+     - 119.7 Hz
+     - 4.44%
+     - 195 of 200 (97.5%)
+     - 43, 104.5 Hz
+   * - ss, 1.62 V, 0 C, MIM high (slow)
+     - 139.9 Hz
+     - 140.1 Hz
+     - 4.87%
+     - 200 of 200 (100%)
+     - 43, 120.5 Hz
+
+The sigma is 4.4 to 4.9% against the 4.9% that ``mult`` predicted on the schematic, and against
+8.4% and 7.8% for the sizes of 98b796c. The hot slow crossing now yields 97.5%, up from 84.5%.
+Its 40-sample project row (mismatch_slow_hot, at least 0.95) read 0.975 in the same run, since
+its samples are the first 40 of these. A sigma of 4% is still open, for the floorplan reason
+given above.
+
+On the common-centroid cell
+---------------------------
+
+The runs above were made on the one-row floorplan. The same sizes were then drawn in common
+centroid (each divider and E-cell device split across two wells of its net, the U and L dividers
+mirrored about pair B), which adds well edge to the loop source nodes and lifts f3db a little.
+The yield runs were repeated on that extracted cell at commit f9e2d49, with the commands above and
+``-j 3``:
+
+.. list-table:: 200 samples, common-centroid extracted integrator, commit f9e2d49
+   :header-rows: 1
+
+   * - Corner
+     - Nominal f3db
+     - Mean f3db
+     - Sigma
+     - Met
+     - Worst sample
+   * - ss, 1.62 V, 70 C, MIM high
+     - 121.2 Hz
+     - 121.2 Hz
+     - 4.12%
+     - 195 of 200 (97.5%)
+     - 123, 107.9 Hz
+   * - ss, 1.62 V, 0 C, MIM high (slow)
+     - 138.8 Hz
+     - 138.7 Hz
+     - 4.56%
+     - 200 of 200 (100%)
+     - 123, 121.7 Hz
+
+The misses at the hot slow crossing are samples 30, 123, 132, 143 and 172, all on the low side of
+110 Hz. The row mismatch_slow_hot takes the first 40 samples, of which 39 meet (0.975 against its
+bar of 0.95). Nominal f3db on this cell reads 150.9 Hz at tt, 138.8 Hz at slow and 159.4 Hz at
+fast, 121.2 Hz at ss, 1.62 V, 70 C, and 182.8 and 158.6 Hz at ff, 1.62 V, 0 and 70 C
+(``signoff sim signoff/pohsi.toml ac --corner tt,slow,fast --samples 0`` at f9e2d49). The crossed
+corners of ``signoff/pohsi_crossings.toml`` on this cell are in the crossing table
+(``doc/crossings.md``) and in CI's run of that configuration.
+
+A sigma of 4% at slow is not reached (4.56%). The contributor table says where the rest sits: the
+divider devices could now grow further, because the split wells take larger devices (a trial at
+a1 and b1 40/8, a2 and b2 20/4 drew clean), and the phase copies hold about a tenth of the
+variance once the dividers are large.
