@@ -420,9 +420,12 @@ Model integrator deck in a wrong state with the larger dividers
    ``signoff/pohsi.toml`` met 32 of its 33 rows, but the model bench stopped at slow ("slope factor
    or capacitance is not positive"). Newton failed on the integrator deck and its 100 ms transient
    fallback ended with integrator 1's Icosh at -0.58 nA; with 10 us fallback steps every phase
-   current came out negative. The whole filter's ac bench settles at the same corner (138.8 Hz),
-   so the deck's own operating point is at fault, not the cell. Fix: none yet, so the resizing
-   stays out of the netlists (mismatch note).
+   current came out negative. A 30 ms power-up of the same deck (every node from 0 V, steps of
+   20 us) settles integrator 1 at 1.026 nA, so the circuit has more than one operating point and
+   the fallback's fixed-step transient ends in a wrong one. Fix: the model bench takes every block
+   deck's state from a 10 ms power-up (``tools/spice.py``, ``power_up``), starts Newton from it
+   through ``.nodeset``, and fails the deck if Newton still misses. It reads 138.888 Hz at slow and
+   the same 150.687 Hz at tt as before (``signoff sim signoff/pohsi.toml model``, one corner each).
 
 Block laws read from DC sweeps
    The first model bench took each block's large-signal law from ``dc`` sweeps of its input. At

@@ -31,11 +31,24 @@ class BenchError(Exception):
 # simulation
 
 def simulate(name, folder, header, netlist):
-    """Runs one deck with the corner's models and cells; any ngspice error stops the bench."""
+    """Runs one deck with the corner's models and cells; any ngspice error stops the bench.
+
+    A block deck starts from the state its circuit reaches after a 10 ms power-up: its circuit has
+    more than one operating point, and the transient fallback of a plain `op` can end in another
+    one (at slow it gave an integrator a negative Icosh). Newton must then converge from that state
+    without the fallback. The filter deck is the ac bench as the specification runs it.
+    """
     try:
-        return spice.run(DECKS[name], folder, name, header, netlist)
+        if name == "filter":
+            return spice.run(DECKS[name], folder, name, header, netlist)
+        start = spice.power_up(DECKS[name], folder, "powerup", header, netlist)
+        (folder / "powerup.nodeset").write_text("\n".join(start) + "\n")
+        output = spice.run(DECKS[name], folder, name, header, netlist, extra=[".include powerup.nodeset"])
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
+    if "Transient op started" in output:
+        raise BenchError(f"{name}: Newton missed the power-up state, and the fallback may end elsewhere")
+    return output
 
 
 def table(path):

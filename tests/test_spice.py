@@ -75,3 +75,38 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
     (tmp_path / "cells.spice").write_text("* none\n")
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path, "deck", tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+# nodesets from the end of a power-up
+
+def test_raw_nodesets_take_the_last_point_and_node_voltages_only():
+    lines = spice.raw_nodesets((CASES / "powerup.raw").read_text())
+    assert lines == [".nodeset v(xd1.vcap)=4.2000000000e-01", ".nodeset v(xu1)=-3.1000000000e-01"]
+
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 2", "No. Points: 3"),          # a point is missing
+    ("Values:\n", "Data:\n"),                    # no value section
+    ("Flags: real", "Flags: complex"),            # not a transient
+    ("\t-3.1e-01", "\t-3.1e-0x"),                 # a value that is not a number
+    ("\t-3.1e-01", "\tnan"),                      # a node that is not finite
+    ("\t2\tv(xd1.vcap)\tvoltage\n", ""),          # a variable left out of the list
+])
+def test_raw_nodesets_refuse_a_garbled_rawfile(change):
+    text = (CASES / "powerup.raw").read_text()
+    assert change[0] in text
+    with pytest.raises(spice.SpiceError):
+        spice.raw_nodesets(text.replace(*change))
+
+
+def test_power_up_of_an_rc_ends_at_its_supply(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("rc charged from a 1 V supply\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1u\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "header.spice").write_text("* none\n")
+    (tmp_path / "cells.spice").write_text("* none\n")
+    lines = spice.power_up(deck, tmp_path, "powerup", tmp_path / "header.spice", tmp_path / "cells.spice",
+                           until=2e-3, step=1e-5)
+    values = {line.split("=")[0]: float(line.split("=")[1]) for line in lines}
+    # two time constants: 1 - exp(-2) of the supply
+    assert values[".nodeset v(b)"] == pytest.approx(0.8647, abs=2e-3)
+    assert values[".nodeset v(a)"] == pytest.approx(1.0)

@@ -20,15 +20,12 @@ NOMINAL = ".param MC_MM_SWITCH=0"
 
 def rest_deck(deck, folder):
     """The deck's circuit with a control section that takes the operating point alone."""
-    lines = Path(deck).read_text().splitlines()
-    try:
-        start = next(k for k, line in enumerate(lines) if line.strip().lower() == ".control")
-    except StopIteration:
-        raise spice.SpiceError(f"{deck} has no control section") from None
-    fallback = [line for line in lines[start:] if line.strip().lower().startswith("optran")]
+    lines = spice.circuit(deck)
+    rest = Path(deck).read_text().splitlines()[len(lines):]
+    fallback = [line for line in rest if line.strip().lower().startswith("optran")]
     control = [".control", "set num_threads=1", *fallback, "op", "print all > rest.txt", ".endc", ".end"]
     path = Path(folder) / "rest.sp"
-    path.write_text("\n".join(lines[:start] + control) + "\n")
+    path.write_text("\n".join(lines + control) + "\n")
     return path
 
 

@@ -34,6 +34,71 @@ def run(deck, folder, name, header, netlist, extra=()):
     return output
 
 
+def circuit(deck):
+    """The lines of a deck before its control section; a deck without one fails."""
+    lines = Path(deck).read_text().splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip().lower() == ".control")
+    except StopIteration:
+        raise SpiceError(f"{deck} has no control section") from None
+    return lines[:start]
+
+
+def power_up(deck, folder, name, header, netlist, until=10e-3, step=20e-6):
+    """.nodeset lines for the state the deck's circuit reaches after a power-up.
+
+    Every node starts at 0 V with the supplies on (uic), and the transient runs until `until` with
+    steps of at most `step`; only its last point is kept. Started from it, Newton finds that state
+    rather than another solution of the same circuit.
+    """
+    control = [".control", "set num_threads=1", "set filetype=ascii",
+               f"tran {step:g} {until:g} {until - step:g} {step:g} uic", f"write {name}.raw all",
+               ".endc", ".end"]
+    path = Path(folder) / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(circuit(deck) + control) + "\n")
+    run(path, folder, name, header, netlist)
+    raw = Path(folder) / f"{name}.raw"
+    if not raw.is_file():
+        raise SpiceError(f"{name}: the power-up wrote no rawfile")
+    return raw_nodesets(raw.read_text(errors="replace"))
+
+
+def raw_nodesets(text):
+    """.nodeset lines from the last point of an ASCII rawfile.
+
+    Node voltages only, as in nodesets(). A rawfile that is not real, lacks its variable or value
+    section, or holds a point that is short or not a number fails.
+    """
+    head, found, values = text.partition("Values:\n")
+    counts = dict(re.findall(r"^No\. (Variables|Points): *(\d+) *$", head, re.M))
+    if not found or set(counts) != {"Variables", "Points"} or not re.search(r"^Flags: *real *$", head, re.M):
+        raise SpiceError("the rawfile lacks its flags, counts or values")
+    size, points = int(counts["Variables"]), int(counts["Points"])
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+(\S+)\s*$", head.partition("Variables:\n")[2], re.M)
+    fields = values.split()
+    if len(names) != size or points < 1 or len(fields) != points * (size + 1):
+        raise SpiceError("the rawfile's variables or values do not match its counts")
+    try:
+        last = [float(value) for value in fields[-size:]]
+    except ValueError:
+        raise SpiceError("a value of the rawfile's last point is not a number") from None
+    lines = []
+    for (label, kind), volts in zip(names, last):
+        match = re.match(r"^v\((.+)\)$", label)
+        if kind != "voltage" or not match:
+            continue
+        node = match.group(1)
+        if "#" in node or node.startswith(("m.", "@")):
+            continue
+        if volts != volts or abs(volts) == float("inf"):
+            raise SpiceError(f"{node} is not finite at the end of the power-up")
+        lines.append(f".nodeset v({node})={volts:.10e}")
+    if not lines:
+        raise SpiceError("the rawfile holds no node voltage")
+    return lines
+
+
 def figures(output):
     """The "name = number" lines a deck echoes, in order; one that is not a number fails."""
     found = []

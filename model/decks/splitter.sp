@@ -44,8 +44,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Newton can fail on the drawn integrator; the transient fallback then runs 100 ms, not 10 us,
-* so that it ends settled.
+* The model bench starts this deck from a 10 ms power-up's state (.nodeset) and fails it if Newton
+* then misses: the transient fallback below can end in another operating point (at slow it gave
+* integrator 1 a negative Icosh). The fallback is for a run by hand.
 optran 1 1 1 100u 100m 0
 
 * response
