@@ -110,3 +110,58 @@ def test_power_up_of_an_rc_ends_at_its_supply(tmp_path):
     # two time constants: 1 - exp(-2) of the supply
     assert values[".nodeset v(b)"] == pytest.approx(0.8647, abs=2e-3)
     assert values[".nodeset v(a)"] == pytest.approx(1.0)
+
+
+# the nominal operating point shared by the samples of a corner
+
+def corner_files(tmp_path, title, switch, seed, temp):
+    (tmp_path / "inc.sp").write_text("r2 a 0 2k\n")
+    rest = tmp_path / "rest.sp"
+    rest.write_text(f"title\n.include {tmp_path / 'inc.sp'}\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    header = tmp_path / f"header_{title}.spice"
+    header.write_text(f"* {title}\n.param MC_MM_SWITCH={switch}\n.option seed={seed} reltol=1e-4\n.temp {temp}\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt x a b\nr1 a b 1k\n.ends\n")
+    return rest, header, cells
+
+
+def test_rest_key_is_shared_by_the_samples_of_a_corner(tmp_path):
+    nominal = settled.rest_key(*corner_files(tmp_path, "slow", 0, 1, 0))
+    sample = settled.rest_key(*corner_files(tmp_path, "slow sample 12", 1, 12, 0))
+    assert nominal == sample
+
+
+def test_rest_key_follows_the_corner_the_cells_and_the_includes(tmp_path):
+    rest, header, cells = corner_files(tmp_path, "slow", 0, 1, 0)
+    key = settled.rest_key(rest, header, cells)
+    hot = settled.rest_key(*corner_files(tmp_path, "slow temp=70", 0, 1, 70))
+    rest, header, cells = corner_files(tmp_path, "slow", 0, 1, 0)
+    cells.write_text(".subckt x a b\nr1 a b 2k\n.ends\n")
+    other_cells = settled.rest_key(rest, header, cells)
+    rest, header, cells = corner_files(tmp_path, "slow", 0, 1, 0)
+    (tmp_path / "inc.sp").write_text("r2 a 0 3k\n")
+    other_include = settled.rest_key(rest, header, cells)
+    assert len({key, hot, other_cells, other_include}) == 4
+
+
+def test_rest_key_fails_on_a_missing_include(tmp_path):
+    rest, header, cells = corner_files(tmp_path, "slow", 0, 1, 0)
+    (tmp_path / "inc.sp").unlink()
+    with pytest.raises(OSError):
+        settled.rest_key(rest, header, cells)
+
+
+def test_nominal_reads_the_cache_and_writes_it_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(settled, "CACHE", tmp_path / "cache")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* none\n")
+    first = settled.nominal(deck, tmp_path / "run1", header, cells)
+    assert ".nodeset v(b)=7.5000000000e-01" in first.splitlines()
+    assert len(list((tmp_path / "cache").iterdir())) == 1
+    # a second sample of the corner runs no simulation
+    second = settled.nominal(deck, tmp_path / "run2", header, cells)
+    assert second == first and not (tmp_path / "run2" / "rest.log").exists()

@@ -59,6 +59,10 @@ let worst_phase = 0
 let worst_node = 0
 let failed = 0
 
+* should Newton miss, the transient fallback runs 100 ms, not ngspice's 10 us, so that it ends in
+* the powered state and the 10 ms rerun below is rarely needed
+optran 1 1 1 100u 100m 0
+
 foreach dval 0 5 -5 15 -15
   alterparam dphase = $dval
   alterparam settle = 0
