@@ -70,21 +70,33 @@ def sample_log(folder):
     return os.path.join(folder, "run.log")
 
 
-def read_run(folder, count):
-    """Samples 1 to count of one corner, from the run folders signoff leaves."""
+def sample_folders(folder, count, failure=None):
+    """The run folders of samples 1 to count of one corner, as signoff leaves them; failure is the
+    exception class raised for an unreadable folder or a missing sample."""
+    failure = failure or MismatchError
     try:
         names = os.listdir(folder)
     except OSError as error:
-        raise MismatchError(f"cannot read {folder}: {error.strerror}")
+        raise failure(f"cannot read {folder}: {error.strerror}")
     found = {}
     for name in names:
         match = SAMPLE.search(name)
         if match:
-            found[int(match.group(1))] = sample_log(os.path.join(folder, name))
+            found[int(match.group(1))] = os.path.join(folder, name)
     missing = [index for index in range(1, count + 1) if index not in found]
     if missing:
-        raise MismatchError(f"{folder}: {len(missing)} of {count} samples missing")
-    return [read_sample(found[index]) for index in range(1, count + 1)]
+        raise failure(f"{folder}: {len(missing)} of {count} samples missing")
+    return [found[index] for index in range(1, count + 1)]
+
+
+def read_run(folder, count):
+    """Samples 1 to count of one corner, from the run folders signoff leaves."""
+    return [read_sample(sample_log(path)) for path in sample_folders(folder, count)]
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def meets(gain, f3db):
@@ -134,8 +146,7 @@ def main(argv=None):
     except MismatchError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -5,10 +5,13 @@ import argparse
 import math
 import os
 import re
+from pathlib import Path
 import sys
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
+
 FIGURE = re.compile(r"^offset_na\s*=\s*(\S*)\s*$")
-SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
 class OffsetError(Exception):
@@ -36,19 +39,7 @@ def read_sample(folder):
 
 def read_run(folder, count):
     """Samples 1 to count of one corner, from the run folders signoff leaves."""
-    try:
-        names = os.listdir(folder)
-    except OSError as error:
-        raise OffsetError(f"cannot read {folder}: {error.strerror}")
-    found = {}
-    for name in names:
-        match = SAMPLE.search(name)
-        if match:
-            found[int(match.group(1))] = os.path.join(folder, name)
-    missing = [index for index in range(1, count + 1) if index not in found]
-    if missing:
-        raise OffsetError(f"{folder}: {len(missing)} of {count} samples missing")
-    return [read_sample(found[index]) for index in range(1, count + 1)]
+    return [read_sample(path) for path in mismatch.sample_folders(folder, count, OffsetError)]
 
 
 def summary(values):
@@ -75,8 +66,7 @@ def main(argv=None):
     except OffsetError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    mismatch.print_figures(figures)
     return 0
 
 
