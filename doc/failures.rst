@@ -427,6 +427,14 @@ Model integrator deck in a wrong state with the larger dividers
    through ``.nodeset``, and fails the deck if Newton still misses. It reads 138.888 Hz at slow and
    the same 150.687 Hz at tt as before (``signoff sim signoff/pohsi.toml model``, one corner each).
 
+KLU and nodesets
+   With ngspice's KLU solver switched on for speed, the first clean-clone CI run stopped in
+   ``make sim``: every ac deck started from ``.nodeset`` aborted with "KLU mode cannot create a new
+   element" and then "out of memory". KLU cannot add the diagonal entry that a nodeset needs on
+   some nodes. Fix: a deck started from nodesets (the ac bench's samples and the model's block
+   decks) sets ``.options sparse`` after the corner's options (``spice.started_from``), and reads
+   150.922 Hz at tt as before.
+
 Block laws read from DC sweeps
    The first model bench took each block's large-signal law from ``dc`` sweeps of its input. At
    fast the splitter's sweep returned negative phase currents at 1.5, 2.5 and 3.5 nepers and 463 nA
