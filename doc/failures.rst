@@ -434,6 +434,9 @@ KLU and nodesets
    some nodes. Fix: a deck started from nodesets (the ac bench's samples and the model's block
    decks) sets ``.options sparse`` after the corner's options (``spice.started_from``), and reads
    150.922 Hz at tt as before.
+   The noise bench stopped too, because ngspice runs no ``.noise`` under KLU ("Noise simulation
+   is not (yet) supported with 'option KLU'"). Its deck sets ``.options sparse`` itself and reads
+   1.8172 pA at tt.
 
 Block laws read from DC sweeps
    The first model bench took each block's large-signal law from ``dc`` sweeps of its input. At
