@@ -19,9 +19,9 @@ vio3 VDD io3 0
 
 * input source, 1 TOhm || 1 pF, at idc from the operating point on, then a 5% step with 10 us edges
 * Newton misses the operating point away from rest at fast on the drawn integrator. The 100 ms
-* fallback below settles it, where a ramp from rest still drifted after 2.5 ms.
-.param t0 = 0.5m
-iin 0 src pwl(0 {idc} {t0+100u} {idc} {t0+110u} {idc+istep})
+* fallback below settles it, where a ramp from rest still drifted after 2.5 ms. The run starts
+* from that operating point with no lead-in, and the drift check below fails an unsettled one.
+iin 0 src pwl(0 {idc} 100u {idc} 110u {idc+istep})
 rsrc src 0 1T
 csrc src 0 1p
 vsin src IN 0
@@ -31,10 +31,10 @@ xdut VDD 0 vref pb nb IN OU OL pohsi_splitter
 
 * direct tail steps
 * At a peak the input step hardly moves the tail that carries no signal, so that tail is stepped
-* on its own 1.1 ms after t0: 5% of its forced current is sunk from the forced drain. At rest each tail
+* on its own at 1.1 ms: 5% of its forced current is sunk from the forced drain. At rest each tail
 * is stepped this way too, in a run of its own.
-istep2 xdut.d2 0 pwl(0 0 {t0+1100u} 0 {t0+1110u} {step2})
-istep3 xdut.d3 0 pwl(0 0 {t0+1100u} 0 {t0+1110u} {step3})
+istep2 xdut.d2 0 pwl(0 0 1100u 0 1110u {step2})
+istep3 xdut.d3 0 pwl(0 0 1100u 0 1110u {step3})
 
 * integrator 1 as wired at the top level
 vsu xu1 OU 0
@@ -96,13 +96,13 @@ foreach idcval 0 0 5n -5n 15n -15n
   end
 
   reset
-  tran 0.2u 2.6m 0 1u
+  tran 0.2u 2.1m 0 1u
   let out = i(vsu) - i(vsl)
   let tail1 = -v(xdut.g1)
   let tail2 = -v(xdut.g2)
 
-  * windows after t0, as sample masks (maxstep 1 us)
-  let t = time - 0.5m
+  * windows, as sample masks (maxstep 1 us)
+  let t = time
   let early = (t ge 10u) * (t le 30u)
   let before = (t ge 60u) * (t le 100u)
   let after = (t gt 100u) * (t le 1.1m)
