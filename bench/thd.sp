@@ -32,12 +32,14 @@ set wr_vecnames
 save v(read) v(xdut.vref)
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
 optran 1 1 1 100u 100m 0
-tran 20u 150m 0 50u
+* The tone starts at the operating point and settles within 10 ms, so the window of 10 periods
+* starts at 20 ms. A start at 50 ms read the same THD and residue to five digits.
+tran 20u 120m 0 50u
 let out = v(read)
 let vref = v(xdut.vref)
 wrdata thd.txt out vref
-meas tran vref_min min v(xdut.vref) from=50m to=150m
-meas tran vref_max max v(xdut.vref) from=50m to=150m
+meas tran vref_min min v(xdut.vref) from=20m to=120m
+meas tran vref_max max v(xdut.vref) from=20m to=120m
 let vref_swing_mv = (vref_max - vref_min) * 1e3
 echo "vref_swing_mv = $&vref_swing_mv"
 .endc
