@@ -27,12 +27,13 @@ vload load 0 {vload}
 * Every case starts from zero with the supply on (uic) and settles in a transient, because Newton's
 * operating point can fail on the drawn integrator, and the measurement refuses a transient fallback.
 * The filter settles within 6 ms of power-up; the input ramps at 10 ms and show reads 40 ms.
+* Only that last point is read, so steps of up to 200 us are allowed.
 * BSIM4 prints vbs and vds with the PMOS signs turned, so a positive vbs, or vbs - vds, is a
 * forward-biased source or drain junction in either polarity. tools/junctions.py reads them.
 .control
 set num_threads=1
 save vsense#branch
-tran 10u 40m 0 50u uic
+tran 10u 40m 0 200u uic
 echo "case rest" > junctions.txt
 show m : vbs vds >> junctions.txt
 let out_rest_na = i(vsense)[length(i(vsense)) - 1] / 1n
@@ -40,7 +41,7 @@ echo "junction_out_rest_na = $&out_rest_na"
 
 alterparam idc = 15n
 reset
-tran 10u 40m 0 50u uic
+tran 10u 40m 0 200u uic
 echo "case plus" >> junctions.txt
 show m : vbs vds >> junctions.txt
 let out_plus_na = i(vsense)[length(i(vsense)) - 1] / 1n
@@ -48,7 +49,7 @@ echo "junction_out_plus_na = $&out_plus_na"
 
 alterparam idc = -15n
 reset
-tran 10u 40m 0 50u uic
+tran 10u 40m 0 200u uic
 echo "case minus" >> junctions.txt
 show m : vbs vds >> junctions.txt
 let out_minus_na = i(vsense)[length(i(vsense)) - 1] / 1n
