@@ -27,7 +27,9 @@ vload load 0 {vload}
 * Every case starts from zero with the supply on (uic) and settles in a transient, because Newton's
 * operating point can fail on the drawn integrator, and the measurement refuses a transient fallback.
 * The filter settles within 6 ms of power-up; the input ramps at 10 ms and show reads 40 ms.
-* Only that last point is read, so steps of up to 200 us are allowed.
+* Only that last point is read, so steps of up to 200 us are allowed. At that step the trapezoidal
+* rule leaves the 100 ns output pole ringing from point to point by about 0.03 pA, so the output
+* current is read as the mean of the last two points.
 * BSIM4 prints vbs and vds with the PMOS signs turned, so a positive vbs, or vbs - vds, is a
 * forward-biased source or drain junction in either polarity. tools/junctions.py reads them.
 .control
@@ -36,7 +38,8 @@ save vsense#branch
 tran 10u 40m 0 200u uic
 echo "case rest" > junctions.txt
 show m : vbs vds >> junctions.txt
-let out_rest_na = i(vsense)[length(i(vsense)) - 1] / 1n
+let last = length(i(vsense)) - 1
+let out_rest_na = mean(i(vsense)[last - 1, last]) / 1n
 echo "junction_out_rest_na = $&out_rest_na"
 
 alterparam idc = 15n
@@ -44,7 +47,8 @@ reset
 tran 10u 40m 0 200u uic
 echo "case plus" >> junctions.txt
 show m : vbs vds >> junctions.txt
-let out_plus_na = i(vsense)[length(i(vsense)) - 1] / 1n
+let last = length(i(vsense)) - 1
+let out_plus_na = mean(i(vsense)[last - 1, last]) / 1n
 echo "junction_out_plus_na = $&out_plus_na"
 
 alterparam idc = -15n
@@ -52,7 +56,8 @@ reset
 tran 10u 40m 0 200u uic
 echo "case minus" >> junctions.txt
 show m : vbs vds >> junctions.txt
-let out_minus_na = i(vsense)[length(i(vsense)) - 1] / 1n
+let last = length(i(vsense)) - 1
+let out_minus_na = mean(i(vsense)[last - 1, last]) / 1n
 echo "junction_out_minus_na = $&out_minus_na"
 .endc
 .end
