@@ -427,16 +427,11 @@ Model integrator deck in a wrong state with the larger dividers
    through ``.nodeset``, and fails the deck if Newton still misses. It reads 138.888 Hz at slow and
    the same 150.687 Hz at tt as before (``signoff sim signoff/pohsi.toml model``, one corner each).
 
-KLU and nodesets
-   With ngspice's KLU solver switched on for speed, the first clean-clone CI run stopped in
-   ``make sim``: every ac deck started from ``.nodeset`` aborted with "KLU mode cannot create a new
-   element" and then "out of memory". KLU cannot add the diagonal entry that a nodeset needs on
-   some nodes. Fix: a deck started from nodesets (the ac bench's samples and the model's block
-   decks) sets ``.options sparse`` after the corner's options (``spice.started_from``), and reads
-   150.922 Hz at tt as before.
-   The noise bench stopped too, because ngspice runs no ``.noise`` under KLU ("Noise simulation
-   is not (yet) supported with 'option KLU'"). Its deck sets ``.options sparse`` itself and reads
-   1.8172 pA at tt.
+KLU solver
+   ngspice's KLU solver read the same thd and splitter_step figures as Sparse 1.3 at tt, 10 to 20%
+   faster, but it cannot place a ``.nodeset`` on every node (the ac bench's samples then aborted
+   with "out of memory"), and in a clean-clone CI run the integrator_tails bench took 8 minutes of
+   CPU for its first case at tt, where Sparse takes about 10 s. Fix: the solver stays Sparse 1.3.
 
 Block laws read from DC sweeps
    The first model bench took each block's large-signal law from ``dc`` sweeps of its input. At

@@ -43,7 +43,7 @@ def simulate(name, folder, header, netlist):
             return spice.run(DECKS[name], folder, name, header, netlist)
         start = spice.power_up(DECKS[name], folder, "powerup", header, netlist)
         (folder / "powerup.nodeset").write_text("\n".join(start) + "\n")
-        output = spice.run(DECKS[name], folder, name, header, netlist, extra=spice.started_from("powerup.nodeset"))
+        output = spice.run(DECKS[name], folder, name, header, netlist, extra=[".include powerup.nodeset"])
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     if "Transient op started" in output:

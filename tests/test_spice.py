@@ -165,14 +165,3 @@ def test_nominal_reads_the_cache_and_writes_it_once(tmp_path, monkeypatch):
     # a second sample of the corner runs no simulation
     second = settled.nominal(deck, tmp_path / "run2", header, cells)
     assert second == first and not (tmp_path / "run2" / "rest.log").exists()
-
-
-def test_a_deck_started_from_nodesets_uses_sparse(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
-    (tmp_path / "header.spice").write_text(".options klu\n")
-    (tmp_path / "cells.spice").write_text("* none\n")
-    (tmp_path / "start.nodeset").write_text(".nodeset v(b)=0.7\n")
-    output = spice.run(deck, tmp_path, "deck", tmp_path / "header.spice", tmp_path / "cells.spice",
-                       extra=spice.started_from("start.nodeset"))
-    assert "Using SPARSE 1.3" in output and "v(b) = 7.500000e-01" in output

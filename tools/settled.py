@@ -93,7 +93,7 @@ def main(argv=None):
 
         # the deck itself, with this run's mismatch
         output = spice.run(args.deck, folder, "deck", args.header, args.netlist,
-                           extra=spice.started_from("rest.nodeset"))
+                           extra=[".include rest.nodeset"])
         found = spice.figures(output)
     except (spice.SpiceError, OSError) as error:
         print(f"settled: {error}", file=sys.stderr)

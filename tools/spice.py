@@ -34,15 +34,6 @@ def run(deck, folder, name, header, netlist, extra=()):
     return output
 
 
-def started_from(nodeset_file):
-    """Extra deck lines that start Newton from a file of .nodeset lines.
-
-    KLU cannot place a nodeset on a node whose diagonal is missing from its matrix (ngspice then
-    aborts the analysis), so such a deck goes back to Sparse 1.3.
-    """
-    return [".options sparse", f".include {nodeset_file}"]
-
-
 def circuit(deck):
     """The lines of a deck before its control section; a deck without one fails."""
     lines = Path(deck).read_text().splitlines()

@@ -126,6 +126,8 @@ they stand in `signoff/pending`, which `make check` prints at the end.
 | `model/` | the Python model (`pohsi_model.py`), its command bench (`bench.py`, bench `model`) and the block decks it runs (`decks/`) |
 | `tools/datasheet.py` | the datasheet's plots (`make datasheet`, `doc/plots/`) |
 | `tools/crossings.py`, `tools/mismatch.py` | the crossing table and the mismatch record |
+| `tools/spice.py`, `tools/settled.py` | ngspice runs for the command benches: the ac bench started from its corner's nominal operating point, the model's block decks from a power-up's state |
+| `tools/offset.py` | the output offset record (`make offset`) |
 | `tests/` | tests of the measurements and scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, design review table, design failures, the crossing table and the drawn integrator's picture |
 
