@@ -21,9 +21,6 @@ vsense sense load 0
 vload load 0 {vload}
 hread read 0 vsense 1e9
 
-* ngspice refuses .noise under KLU, which the corner's options switch on
-.options sparse
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -284,6 +284,19 @@ CI over its time
    in 100 us steps (the noise at tt, 1.62 V, 0 C read 1.7563 pA in 74 s against 1.7561 pA in 204
    s), and no deck takes an operating point twice. A clean-clone ``.ci/run`` of 2b1ffdc then took
    65 minutes and 200 CPU-minutes on a machine loaded by other jobs, still over the aim.
+   Later three transients were trimmed where no window is read. splitter_step starts each case
+   at its operating point with no lead-in (0.5 ms before), thd reads its ten periods from 20 ms
+   instead of 50 ms, and junctions allows steps of up to 200 us, because it reads only the last
+   point of each run. At that step the trapezoidal rule leaves the 100 ns output pole ringing by
+   about 0.03 pA from point to point, so the output current is read as the mean of the last two
+   points (-0.0058494 nA at rest at tt, against -0.0058497 nA with 50 us). The overshoots moved
+   by less than 0.0001 points at tt, fast and sf_low_cold, THD and residue by less than 0.00001
+   points at tt, slow and sf_low_cold, and the junction voltages by less than 10 uV at tt,
+   tt_high_hot and sf_low_cold. With the old and new bench run side by side, splitter_step took
+   133 s against 149 s of CPU at sf_low_cold, thd 88 s against 107 s at tt (both modulation
+   indices), and junctions 40 s against 60 s at tt_high_hot and 37 s against 65 s at sf_low_cold.
+   One power-up shared by the three junction cases, paused with ngspice's ``stop`` and ``resume``,
+   read the rest current 1.7 pA away even with 50 us steps and was dropped.
 
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than
@@ -430,8 +443,10 @@ Model integrator deck in a wrong state with the larger dividers
 KLU solver
    ngspice's KLU solver read the same thd and splitter_step figures as Sparse 1.3 at tt, 10 to 20%
    faster, but it cannot place a ``.nodeset`` on every node (the ac bench's samples then aborted
-   with "out of memory"), and in a clean-clone CI run the integrator_tails bench took 8 minutes of
-   CPU for its first case at tt, where Sparse takes about 10 s. Fix: the solver stays Sparse 1.3.
+   with "out of memory"), ngspice runs no ``.noise`` under it (the noise bench stopped with "Noise
+   simulation is not (yet) supported with 'option KLU'"), and in a clean-clone CI run the
+   integrator_tails bench took 8 minutes of CPU for its first case at tt, where Sparse takes about
+   10 s. Fix: the solver stays Sparse 1.3.
 
 Block laws read from DC sweeps
    The first model bench took each block's large-signal law from ``dc`` sweeps of its input. At
