@@ -32,22 +32,22 @@ xml3 OL3 phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd
 xmlc db phl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Icosh half, as xml0
 
 * divider reference pair B, B2 forced at Icosh
-xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Io diode, same 20/2 as a1u and a1l so their ratio holds at every corner, mismatch scales Icap
-xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58 $ forced at Icosh, same 25/2 as a2u and a2l, 50 um2 because pair B is shared by U and L
+xb1 IO IO sb sb sky130_fd_pr__pfet_01v8 w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ Io diode, same 30/3 as a1u and a1l so their ratio holds at every corner, mismatch scales Icap
+xb2 db VREF sb sb sky130_fd_pr__pfet_01v8 w=37.5 l=3 as=10.875 ad=10.875 ps=75.58 pd=75.58 $ forced at Icosh, same 37.5/3 as a2u and a2l, pair B is shared by U and L so its mismatch is not averaged
 xtb sb gb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsb VSS db gb gb sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpb gb PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider U, A2U forced at XU
-xa1u aud IO sau sau sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sources Icap_U through xcu, L = 2 against barrier lowering
-xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58 $ forced at XU, 50 um2 against the coefficient's mismatch, the most the well takes within tap reach
+xa1u aud IO sau sau sky130_fd_pr__pfet_01v8 w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ sources Icap_U through xcu, 2.25 times the area of 20/2 at the same W/L, so VSG and the X levels stay
+xa2u XU VREF sau sau sky130_fd_pr__pfet_01v8 w=37.5 l=3 as=10.875 ad=10.875 ps=75.58 pd=75.58 $ forced at XU, 2.25 times the area of 25/2 at the same W/L, against the coefficient's mismatch
 xtau sau gau VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsau VSS XU gau gau sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpau gau PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
 
 * divider L, A2L forced at XL
-xa1l ald IO sal sal sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ Icap_L through xcl into its mirror, as xa1u
-xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58 $ as xa2u
+xa1l ald IO sal sal sky130_fd_pr__pfet_01v8 w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ Icap_L through xcl into its mirror, as xa1u
+xa2l XL VREF sal sal sky130_fd_pr__pfet_01v8 w=37.5 l=3 as=10.875 ad=10.875 ps=75.58 pd=75.58 $ as xa2u
 xtal sal gal VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as t1
 xlsal VSS XL gal gal sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ as ls1
 xpal gal PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ shifter bias, about 0.48 nA because narrow-width effects make W = 2 nearly a full PB unit
@@ -72,22 +72,23 @@ xpcas vcas PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd
 xncas vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ dense diode, one cascode VGS plus about 0.14 V
 
 * tail loop compensation
-* The drawn cell puts each divider's well on its source node (about 41 fF), which brought that pole
-* close to the tail loops' crossover (36% overshoot). A MIM on each forced node makes it dominant again.
-xcxu XU VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 240 fF, adds about 7 us to the X line at 1 nA
-xcxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ as xcxu
-xcdb db VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, db is on no state line
+* The drawn cell puts each divider's wells and gate capacitance on its source node, which brings that
+* pole close to the tail loops' crossover (41% overshoot at the 30/3 and 37.5/3 sizes with MIMs of 11
+* and 7 um). A MIM on each forced node makes it dominant again.
+xcxu XU VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, the X-step loops read 18% at tt with it, and it adds to the line delay
+xcxl XL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ as xcxu
+xcdb db VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 250 fF, db is on no state line
 
-* integrating capacitor, 10 units of 28.76 um square
-xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76 $ unit count sets the corner, bottom plate on VREF
-xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+* integrating capacitor, 10 units of 29.52 um square
+xc1 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52 $ unit count sets the corner, bottom plate on VREF
+xc2 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc3 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc4 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc5 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc6 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc7 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc8 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc9 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
+xc10 vcap VREF sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
 
 .ends pohsi_integrator
