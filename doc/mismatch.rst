@@ -359,3 +359,154 @@ A sigma of 4% at slow is not reached (4.56%). The contributor table says where t
 divider devices could now grow further, because the split wells take larger devices (a trial at
 a1 and b1 40/8, a2 and b2 20/4 drew clean), and the phase copies hold about a tenth of the
 variance once the dividers are large.
+
+Second sizing
+-------------
+
+With the loops split over two wells of each net, the dividers could grow again. We kept the W/L of
+every divider device and scaled its area by 2.25: a1u, a1l and b1 went from 20/2 to 30/3 and a2u, a2l
+and b2 from 25/2 to 37.5/3. Because W/L is unchanged, VSG and the X levels stay where they were,
+and b1 keeps the geometry of a1 and b2 that of a2, so the coefficient ratios hold at every corner.
+
+The candidates were compared first on the schematic at slow, 40 fixed-seed samples each, with
+the sizes changed in a working copy of commit 9df7f6a:
+
+.. code-block:: sh
+
+   signoff sim signoff/pohsi.toml ac --corner slow --at temp=0 --samples 40 -j 3 --schematic --out RUN
+   python3 tools/mismatch.py RUN/spec/ac --samples 40
+
+.. list-table:: Divider candidates, schematic, slow, 40 samples
+   :header-rows: 1
+
+   * - a1u, a1l, b1
+     - a2u, a2l, b2
+     - Gate area against 20/2 and 25/2
+     - Nominal f3db
+     - Sigma
+   * - 20/2
+     - 25/2
+     - 1
+     - 138.1 Hz
+     - 5.01%
+   * - 40/2
+     - 25/2
+     - 2 on a1 and b1
+     - 144.7 Hz
+     - 4.60%
+   * - 40/2
+     - 50/2
+     - 2
+     - 136.3 Hz
+     - 4.13%
+   * - 40/2
+     - 100/2
+     - 2 on a1 and b1, 4 on a2 and b2
+     - 130.3 Hz
+     - 3.92%
+   * - 30/3 (chosen)
+     - 37.5/3
+     - 2.25
+     - 139.4 Hz
+     - 3.82%
+   * - 40/4
+     - 50/4
+     - 4
+     - 140.1 Hz
+     - 3.35%
+
+The nominal f3db moves by several percent when a1 and a2 change W/L against each other, even
+though the ideal coefficient does not depend on it, so we kept W/L. Nominal runs at tt and at ss,
+1.62 V, 70 C put the hot slow crossing at 0.798 to 0.801 of tt for the 20/2, 40/2 with 50/2, 30/3
+and 40/4 rows, so the sizes alone hardly move the corner spread. The 40/4 and 50/4 pair would have
+put about 1.8 times the gate capacitance of the chosen size on the loop source nodes, and would
+have needed still larger MIMs on the state lines.
+
+The source nodes sau, sal and sb now carry 2.25 times the divider gate area, and each of their
+wells grew from 121 to 206 um2. With the old MIMs (11 um on XU and XL, 7 um on db) the tail loops
+read 41.7% at tt and 41.0% at fast, in pair B's loop 3 and the X-step loops 6 and 7. A sweep of the
+forced-node MIMs at tt gave:
+
+.. list-table:: Worst tail overshoot at tt, extracted, integrator_tails
+   :header-rows: 1
+
+   * - MIM on XU and XL
+     - MIM on db
+     - Worst overshoot
+   * - 11 um
+     - 7 um
+     - 41.7% (loop 3)
+   * - 16 um
+     - 11 um
+     - 25.8% (loop 6)
+   * - 19 um
+     - 13 um
+     - 19.5% (loop 6)
+   * - 20 um (chosen)
+     - 11 um
+     - 17.9% (loop 1)
+   * - 22 um
+     - 15 um
+     - 17.9% (loop 1)
+
+Loop 1 is the E-cell L loop, which the dividers do not load. At commit 137c414
+``signoff run signoff/pohsi_integrator.toml`` passes DRC, LVS, the layout fault and
+integrator_loops, with 17.9%, 17.6% and 19.9% at tt, slow and fast.
+
+The larger MIMs lengthen the state lines. ``integrator_ac`` reads a line delay of 105.4 us at tt,
+against 79.4 us before, and the step bench reads 2.25%, 2.36% and 2.19% overshoot at tt, slow and
+fast. With the 28.76 um units f3db read 159.4 Hz at tt, so the units went to 29.52 um, which gives
+149.7 Hz. f3db goes about as C to the power -1.2 here.
+
+Nominal f3db on the extracted cell at commit dc4135d (``signoff sim signoff/pohsi.toml ac --corner
+tt,slow --samples 0``):
+
+.. list-table:: Nominal f3db, extracted, commit dc4135d
+   :header-rows: 1
+
+   * - Corner
+     - f3db
+   * - tt, 1.8 V, 27 C
+     - 149.7 Hz
+   * - tt, 1.62 V, 0 C
+     - 159.4 Hz
+   * - tt, 1.8 V, 70 C
+     - 135.7 Hz
+   * - ss, 1.62 V, 0 C, MIM high (slow)
+     - 139.7 Hz
+   * - ss, 1.62 V, 70 C, MIM high
+     - 119.1 Hz
+
+The hot slow crossing now sits at 0.795 of tt against 0.803 on the common-centroid cell before.
+The sizes alone moved it little on the schematic, so most of that comes with the larger MIMs and
+the longer lines. The yield runs were made on the same commit with the commands of the yield
+section and ``-j 2``:
+
+.. list-table:: 200 samples, extracted integrator, commit dc4135d
+   :header-rows: 1
+
+   * - Corner
+     - Nominal f3db
+     - Mean f3db
+     - Sigma
+     - Met
+     - Lowest f3db
+   * - ss, 1.62 V, 70 C, MIM high
+     - 119.1 Hz
+     - 118.9 Hz
+     - 3.46%
+     - 196 of 200 (98%)
+     - 104.5 Hz (sample 103)
+   * - ss, 1.62 V, 0 C, MIM high (slow)
+     - 139.7 Hz
+     - 139.2 Hz
+     - 3.95%
+     - 200 of 200 (100%)
+     - 120.2 Hz (sample 103)
+
+The misses at the hot slow crossing are samples 25, 103, 107 and 186, all under 110 Hz. Of the first
+40, which the row mismatch_slow_hot takes, 39 meet. The sigma is now under 4% at both corners, but
+only just at slow (3.95%). The gain is not moved by the dividers: its sigma is 0.28 dB at slow, and
+the sample nearest the gain row's edge reads -0.95 dB (sample 158, f3db 140.1 Hz). Note that the
+extracted cell splits the larger devices into more fingers, each with its own draw, so these samples
+are not paired with those of the earlier runs.
