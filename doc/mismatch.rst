@@ -459,7 +459,7 @@ fast. With the 28.76 um units f3db read 159.4 Hz at tt, so the units went to 29.
 149.7 Hz. f3db goes about as C to the power -1.2 here.
 
 Nominal f3db on the extracted cell at commit dc4135d (``signoff sim signoff/pohsi.toml ac --corner
-tt,slow --samples 0``):
+C --samples 0`` at tt, slow and fast):
 
 .. list-table:: Nominal f3db, extracted, commit dc4135d
    :header-rows: 1
@@ -476,6 +476,12 @@ tt,slow --samples 0``):
      - 139.7 Hz
    * - ss, 1.62 V, 70 C, MIM high
      - 119.1 Hz
+   * - ff, 1.98 V, 70 C, MIM low (fast)
+     - 156.1 Hz
+   * - ff, 1.62 V, 0 C, MIM low
+     - 183.9 Hz
+   * - ff, 1.62 V, 70 C, MIM low
+     - 156.0 Hz
 
 The hot slow crossing now sits at 0.795 of tt against 0.803 on the common-centroid cell before.
 The sizes alone moved it little on the schematic, so most of that comes with the larger MIMs and
@@ -510,3 +516,72 @@ only just at slow (3.95%). The gain is not moved by the dividers: its sigma is 0
 the sample nearest the gain row's edge reads -0.95 dB (sample 158, f3db 140.1 Hz). Note that the
 extracted cell splits the larger devices into more fingers, each with its own draw, so these samples
 are not paired with those of the earlier runs.
+
+The other rows that the sizes can move were run once at commit 137c414 on the extracted cell, with
+``signoff sim signoff/pohsi.toml BENCH --corner C --samples 0`` and, for the crossed corners,
+``signoff/pohsi_crossings.toml``. Every one is met except the two X-level rows at sf, 1.62 V, 0 C,
+which read as before.
+
+.. list-table:: Rows at the second sizing, extracted integrator, commit 137c414
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - Crossed corners
+   * - step overshoot
+     - 2.25%
+     - 2.36%
+     - 2.19%
+     -
+   * - THD at m = 10
+     - 0.27%
+     - 0.23%
+     - 0.36%
+     - 0.24% at sf, 1.62 V, 0 C
+   * - THD at m = 30
+     - 0.38%
+     - 0.35%
+     - 0.44%
+     - 0.32% at sf, 1.62 V, 0 C
+   * - integrator_margin
+     - 0.038 V
+     - 0.022 V
+     - 0.056 V
+     -
+   * - headroom_margin
+     - 0.226 V
+     - 0.044 V
+     - 0.102 V
+     - -0.018 V at sf, 1.62 V, 0 C
+   * - x_node_margin
+     -
+     -
+     -
+     - -0.034 V at sf, 1.62 V, 0 C
+   * - splitter_loops
+     - 14.4%
+     - 13.2%
+     - 15.7%
+     -
+   * - integrator_loops
+     - 17.9%
+     - 17.6%
+     - 19.9%
+     - 18.0 to 21.3% over the eight crossings
+   * - power
+     - 80.1 nW
+     -
+     -
+     -
+   * - model_agreement
+     - 0.30%
+     -
+     -
+     -
+
+At slow the integrator_headroom bench's operating point for dphase 0 landed at a state of 5.5 nA
+instead of 0 and is counted in margin_failed_points. Its smallest margin comes from dphase -15,
+as it does at the earlier sizes (0.022 V on the same device). The cell measures 200.0 by 160.4 um
+(32,074 um2), against 30,271 um2 before.
