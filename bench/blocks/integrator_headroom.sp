@@ -54,43 +54,53 @@ foreach dval 0 15 -15
   reset
   op
 
-  * a failed operating point turns into a transient one, so check that the state reached the input
+  * The operating point can land in a wrong state, so check that the state reached the input. A
+  * missed point is read instead at the end of a 20 ms power-up from zero (uic), and a point that
+  * still misses fails the row.
+  set at = ""
   let state = 1e9*(i(vxu)-i(vxl))
   if abs(state-$dval) > 0.2*abs($dval)+0.3
-    let failed = failed+1
-    echo operating point missed at dphase $dval, state $&state nA
+    echo operating point missed at dphase $dval, state $&state nA, settling from power-up
+    tran 10u 20m 0 20u uic
+    let last = length(time)-1
+    set at = "[$&last]"
+    let state = 1e9*(i(vxu)$at -i(vxl)$at )
+    if abs(state-$dval) > 0.2*abs($dval)+0.3
+      let failed = failed+1
+      echo operating point missed at dphase $dval after power-up, state $&state nA
+    end
   end
 
   * saturation margins, 0.12 V each
-  let vdd_v = v(vdd)
+  let vdd_v = v(vdd)$at
   let margin = vector(27)
-  let margin[0] = vdd_v-v(xi1.sl)
-  let margin[1] = vdd_v-v(xi1.su)
-  let margin[2] = vdd_v-v(xi1.sb)
-  let margin[3] = vdd_v-v(xi1.sau)
-  let margin[4] = vdd_v-v(xi1.sal)
-  let margin[5] = v(xi1.sl)-v(xi1.phl)
-  let margin[6] = v(xi1.sl)-v(xi1.dl)
-  let margin[7] = v(xi1.su)-v(xi1.du)
-  let margin[8] = v(xi1.su)-v(xi1.phu)
-  let margin[9] = v(xi1.sb)-v(xi1.db)
-  let margin[10] = v(xi1.sau)-v(xi1.aud)
-  let margin[11] = v(xi1.sau)-v(xu1)
-  let margin[12] = v(xi1.sal)-v(xi1.ald)
-  let margin[13] = v(xi1.sal)-v(xl1)
-  let margin[14] = v(xi1.dl)
-  let margin[15] = v(xi1.du)
-  let margin[16] = v(xi1.db)
-  let margin[17] = v(xi1.vcap)-v(xi1.icb1)
-  let margin[18] = v(xu1)
-  let margin[19] = v(xl1)
-  let margin[20] = v(xu2)
-  let margin[21] = v(xl2)
-  let margin[22] = v(xi1.icb0)
-  let margin[23] = v(xi1.icb1)
-  let margin[24] = v(xi1.aud)-v(xi1.vcap)
-  let margin[25] = v(xi1.ald)-v(xi1.icl)
-  let margin[26] = v(xi1.gcl)
+  let margin[0] = vdd_v-v(xi1.sl)$at
+  let margin[1] = vdd_v-v(xi1.su)$at
+  let margin[2] = vdd_v-v(xi1.sb)$at
+  let margin[3] = vdd_v-v(xi1.sau)$at
+  let margin[4] = vdd_v-v(xi1.sal)$at
+  let margin[5] = v(xi1.sl)$at -v(xi1.phl)$at
+  let margin[6] = v(xi1.sl)$at -v(xi1.dl)$at
+  let margin[7] = v(xi1.su)$at -v(xi1.du)$at
+  let margin[8] = v(xi1.su)$at -v(xi1.phu)$at
+  let margin[9] = v(xi1.sb)$at -v(xi1.db)$at
+  let margin[10] = v(xi1.sau)$at -v(xi1.aud)$at
+  let margin[11] = v(xi1.sau)$at -v(xu1)$at
+  let margin[12] = v(xi1.sal)$at -v(xi1.ald)$at
+  let margin[13] = v(xi1.sal)$at -v(xl1)$at
+  let margin[14] = v(xi1.dl)$at
+  let margin[15] = v(xi1.du)$at
+  let margin[16] = v(xi1.db)$at
+  let margin[17] = v(xi1.vcap)$at -v(xi1.icb1)$at
+  let margin[18] = v(xu1)$at
+  let margin[19] = v(xl1)$at
+  let margin[20] = v(xu2)$at
+  let margin[21] = v(xl2)$at
+  let margin[22] = v(xi1.icb0)$at
+  let margin[23] = v(xi1.icb1)$at
+  let margin[24] = v(xi1.aud)$at -v(xi1.vcap)$at
+  let margin[25] = v(xi1.ald)$at -v(xi1.icl)$at
+  let margin[26] = v(xi1.gcl)$at
   let margin = margin-0.12
   let index = 0
   while index < 27
@@ -102,7 +112,7 @@ foreach dval 0 15 -15
     let index = index+1
   end
   let smallest = vecmin(margin)
-  let vx = v(vdd)-v(vref)
+  let vx = v(vdd)$at -v(vref)$at
   echo dphase $dval vx $&vx V
   echo dphase $dval smallest margin $&smallest V
 end
@@ -112,6 +122,10 @@ end
 * cascode on Vcap, 18 to 21 the sinks at the X nodes of this stage and the next, 22 and 23 the
 * Icap_L mirror devices under their cascodes, 24 and 25 the divider drain cascodes (xcu, xcl), 26
 * the gcl sink
+* a point whose state never reached its input fails the row
+if failed > 0
+  let worst = -0.999
+end
 echo integrator_margin_v = $&worst
 echo margin_worst_device = $&worst_device
 echo margin_worst_dphase_na = $&worst_phase
