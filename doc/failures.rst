@@ -397,8 +397,8 @@ A tap rule that larger devices outgrew
 Mismatch sizing
 ---------------
 
-Figures in this section are from the sizing runs recorded in the mismatch note (``doc/mismatch.rst``),
-on the one-row floorplan that came before the common-centroid one.
+Figures in this section are from the sizing runs recorded in the mismatch note (``doc/mismatch.rst``).
+The first four entries are from the one-row floorplan that came before the common-centroid one.
 
 Long-channel dividers shorted their wells
    With L above 10.4 um every strip of the old one-row floorplan got a tap after it, and the layout
@@ -421,6 +421,28 @@ Corner spread wider with L = 2 in every ratio
    0.817 before, so it stays near 120 Hz although tt rose to 150 Hz. The cause is thought to be the
    temperature behaviour of the L = 2 devices against the old L = 1, and is not confirmed. A 45/1
    variant read 0.829 of tt on nominal runs at tt and at that crossing only. Not fixed yet.
+
+Sigma still 4.56% on the common-centroid cell
+   With a2 and b2 at 25/2 the 200-sample sigma read 4.56% at slow and 4.12% at ss, 1.62 V, 70 C,
+   over the 4% aim, because pair B and the a devices still held most of the variance. Fix: every
+   divider device at 2.25 times its area with the same W/L (30/3 and 37.5/3), which the split wells
+   take. The sigma then read 3.95% and 3.46% (mismatch note, "Second sizing").
+
+Tail loops lost their damping at 30/3 and 37.5/3
+   With 2.25 times the divider gate on sau, sal and sb and the 11 um and 7 um MIMs, integrator_loops
+   read 41.7% at tt and 41.0% at fast (pair B's loop 3 and the X-step loops 6 and 7). Fix: MIMs of
+   20 um square on XU and XL and 11 um on db, which gave 17.9%, 17.6% and 19.9% at tt, slow and
+   fast and at most 21.3% over the eight crossings.
+
+Longer state lines lifted the corner
+   The larger MIMs took the line delay from 79.4 to 105.4 us at tt, and f3db rose to 159.35 Hz.
+   Fix: integrating capacitor units of 29.52 um square, which give 149.74 Hz at tt.
+
+Headroom bench read a wrong state at slow
+   At the second sizing the integrator_headroom bench's operating point for dphase 0 landed at a
+   state of 5.5 nA instead of 0, and the bench counted the point but still read its margins. Fix: a
+   missed point is read at the end of a 20 ms power-up from zero, and a point that still misses
+   fails the row. At slow the power-up reaches the right state (0.0223 V, from dphase -15).
 
 Model
 -----

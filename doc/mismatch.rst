@@ -6,6 +6,11 @@ weak-inversion currents in the integrator's two dividers (devices a1u, a2u, a1l,
 reference pair B (b1, b2). A VT error between two of these devices moves the coefficient by
 sigma(dVT)/(n VT), about 3% per millivolt at 0 C, so the dividers set most of the f3db spread.
 
+Today the dividers are a1u, a1l and b1 at 30/3 and a2u, a2l and b2 at 37.5/3 (section "Second
+sizing"). Over 200 samples on the extracted cell, the f3db sigma is 3.95% at slow and 3.46% at ss,
+1.62 V, 70 C, where 196 of 200 samples meet. The sections below keep the records of the earlier
+sizes in the order they were made.
+
 Contributor table
 -----------------
 
@@ -582,6 +587,8 @@ which read as before.
      -
 
 At slow the integrator_headroom bench's operating point for dphase 0 landed at a state of 5.5 nA
-instead of 0 and is counted in margin_failed_points. Its smallest margin comes from dphase -15,
-as it does at the earlier sizes (0.022 V on the same device). The cell measures 200.0 by 160.4 um
-(32,074 um2), against 30,271 um2 before.
+instead of 0, and the bench did not fail a missed point. It now reads such a point at the end of a
+20 ms power-up from zero and fails its row if the state still misses. At slow the power-up reaches
+the right state, and the row reads 0.0223 V, from dphase -15 as at the earlier sizes
+(``signoff sim signoff/pohsi.toml integrator_headroom --corner slow`` at commit 8a12879). The cell
+measures 200.0 by 160.4 um (32,074 um2), against 30,271 um2 before.
