@@ -274,7 +274,7 @@ after VDD and I0 ramp up together in 100 us.
 Drawn integrator
 ----------------
 
-One Sinh integrator is drawn (27,275 um2, ``layout/pohsi_integrator.py``). It passes the kit's
+One Sinh integrator is drawn (200.0 by 160.4 um, 32,074 um2, ``layout/pohsi_integrator.py``). It passes the kit's
 KLayout DRC, Magic's full DRC and netgen LVS in ``signoff run signoff/pohsi_integrator.toml``. The
 bias block, splitter and output stage are not drawn.
 
@@ -284,7 +284,7 @@ Mismatch
 --------
 
 200 fixed-seed mismatch samples of the ac bench on the drawn filter (``make mismatch``, commit
-ff5d198) give these yields against the gain and corner rows:
+dc4135d, the sizes of today) give these yields against the gain and corner rows:
 
 .. list-table::
    :header-rows: 1
@@ -296,18 +296,19 @@ ff5d198) give these yields against the gain and corner rows:
      - Sigma
      - Range (Hz)
    * - slow (ss, 1.62 V, 0 C)
-     - 196 of 200
-     - 132.0
-     - 8.4%
-     - 107.4 to 172.1
+     - 200 of 200
+     - 139.2
+     - 3.95%
+     - 120.2 to 151.5
    * - slow at 70 C, the lowest crossing
-     - 169 of 200
-     - 119.2
-     - 7.8%
-     - 98.0 to 153.0
+     - 196 of 200
+     - 118.9
+     - 3.46%
+     - 104.5 to 128.7
 
-One sample at slow found no operating point and counts as a miss. The specification's yield row
-covers slow at 1.62 V and 0 C only.
+The specification's yield row covers slow at 1.62 V and 0 C. The project's row mismatch_slow_hot
+takes the first 40 samples at 70 C and asks at least 95% of them to meet. The mismatch note
+(``doc/mismatch.rst``) has the contributor table and the sizing runs.
 
 The output current at rest is untrimmed. The startup bench on the drawn filter reads it as the mean
 of the last 5 ms of a 30 ms power-up, and ``make offset`` (run (5) of the electrical

@@ -216,8 +216,9 @@ schematics. Locked-corner figures are from ``signoff run signoff/pohsi.toml``, c
        crossing
    * - Larger divider devices would remove the X-node loops' damping
      - serious
-     - The divider sizes stayed while the specification was built. When a2 and b2 later grew to
-       25/2, the MIMs on XU and XL went from 8.5 to 11 um square
+     - The divider sizes stayed while the specification was built. When the dividers later grew
+       (25/2, then 30/3 and 37.5/3), the MIMs on XU and XL went from 8.5 to 11 and then 20 um
+       square, and db's from 7 to 11 um
      - row integrator_loops at every corner and crossing, on the extracted netlist
      - see "Review of the release" below
    * - Magic extracts half of each small well's capacitance (120 aF/um2, no edge)
@@ -245,8 +246,8 @@ clean clone with an empty HOME), by a crossing study at twelve corners, by power
 ramps, by reading the netlists, layout script and picture, and by timing the benches. The plan's
 section on yield was then reviewed by reading. The cases below were raised, and each is covered by
 a row in CI or by a recorded run. Figures are from the drawn integrator's extracted netlist (common
-centroid, divider pairs A2 and B2 at 25/2) with the other blocks on their schematics, unless a row
-says otherwise.
+centroid, dividers at 30/3 and 37.5/3) with the other blocks on their schematics, unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -286,14 +287,15 @@ says otherwise.
    * - At ss, 1.62 V, 70 C (a legal corner) 31 of 200 samples missed 110 Hz (84.5%), and tt sat at
        145.8 Hz
      - serious
-     - Pair B and the dividers' A2 devices grow from 10/1 to 25/2 (contributor table in the
-       mismatch note), the X-node MIMs grow to 11 um square for the tail loops, and the integrating
-       capacitor's unit is 28.76 um square for 150 Hz
+     - Sized from the contributor table in the mismatch note. Every divider device grew twice,
+       first a2 and b2 from 10/1 to 25/2, then all six to 2.25 times that area at the same W/L
+       (a1u, a1l and b1 at 30/3, a2u, a2l and b2 at 37.5/3). The X-node MIMs grew to 20 um square
+       and db's to 11 um for the tail loops, and the integrating capacitor's unit is 29.52 um
+       square for 150 Hz
      - ``make mismatch`` (200 samples at slow and at slow with 70 C); row mismatch_slow_hot
        (40 samples, at least 95%) in ``signoff/pohsi.toml``
-     - f3db 150.9 Hz at tt. 200 of 200 samples at slow (sigma 4.56%) and 195 of 200 at
-       slow with 70 C (97.5%, sigma 4.12%, lowest 107.9 Hz), commit f9e2d49; the row's first 40
-       samples read 39 of 40. The sigma of 4% is not reached (mismatch note)
+     - f3db 149.74 Hz at tt. 200 of 200 samples at slow (sigma 3.95%) and 196 of 200 at slow
+       with 70 C (98%, sigma 3.46%, lowest 104.5 Hz), commit dc4135d (mismatch note); RESULT_ROW
    * - The drawn loops were not in common centroid, so a gradient along the row of wells unbalanced
        U against L and the dividers against B
      - moderate
@@ -303,9 +305,9 @@ says otherwise.
        took the E-cell tail loop to 25.4% at fast (design failures)
      - LVS and DRC in ``signoff/pohsi_integrator.toml``; integrator_loops at every corner and
        crossing
-     - SIGNOFF PASS for the drawn cell (DRC clean, LVS matches 65 devices after netgen
-       merges 177 fingers); the ten loop devices share one centroid. integrator_loops at most
-       22.1% (fast) at tt, slow and fast and 21.8% over the eight crossed corners, against 25%
+     - SIGNOFF PASS for the drawn cell (DRC clean, LVS clean); the ten loop devices share one
+       centroid. integrator_loops 17.9%, 17.6% and 19.9% at tt, slow and fast and at most 21.3%
+       over the eight crossed corners, against 25% (commit 137c414, mismatch note)
    * - The datasheet gave no output offset, which is untrimmed
      - minor
      - The startup bench prints the rest output (offset_na) after its power-up, and ``make offset``
@@ -321,8 +323,8 @@ says otherwise.
        pair B 67% of the variance, a1 18% and a2 19%
      - contributor table in the mismatch note; ``make mismatch``
      - pair B 67%, a1 18% and a2 19% of the variance at the old sizes; the phase copies
-       about 10% once the dividers are large. Sigma 7.5% to 4.9% on the schematic with a2 and b2
-       at 25/2, 4.56% on the drawn cell
+       about 10% once the dividers are large. Sigma 7.5% to 3.8% on the schematic at slow, and
+       3.95% on the drawn cell
 
 Mismatch record
 ---------------

@@ -23,3 +23,7 @@ source node above that, so a lower VSG in a2u lowers sau and sal and gives the t
 but it does not move XU or XL. The new sizes therefore give no room, and no circuit change was
 made. A lift of the X nodes still needs room under the output stage's input mirrors at the hot,
 fast end, as attempts 1 to 3 found.
+
+At the second sizing (every divider device at 2.25 times its area with the same W/L, 30/3 and
+37.5/3, commit 137c414) VSG does not change, and x_node_margin and headroom_margin read -0.0339 V
+and -0.0185 V at sf, 1.62 V, 0 C again (the same two benches on the extracted cell).

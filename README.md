@@ -28,7 +28,7 @@ corner. Three integrators form the Bessel section by the systematic synthesis of
 With the corner normalised to one, x1' = a (u - x1), x2' = k (x1 - x3) and x3' = d (x2 - x3), with
 a = 1.3227, k = 1.0004 and d = 2.0948. Each state is a current x = I_DC sinh((Vcap - VREF)/(n VT)),
 and each integrator's coefficient is its Io over n VT C. The three capacitors are equal (10 MIM units
-of 28.76 um square, 16.5 pF at typical) and the coefficients come from Io1 : Io2 : Io3 = 8 : 6 : 13.
+of 29.52 um square, 17.4 pF at typical) and the coefficients come from Io1 : Io2 : Io3 = 8 : 6 : 13.
 
 ## Results
 
@@ -67,7 +67,7 @@ local loops' overshoot and ringing) are in `signoff/pohsi.toml`, `signoff/pohsi_
 crossing sf, 1.62 V, 0 C (the X-node sinks, -0.034 V, and the headroom bench's sink window,
 -0.018 V) and stand in `signoff/pending` after three recorded attempts.
 
-The drawn integrator (`layout/pohsi_integrator.py`, 27,275 um2) passes the kit's KLayout DRC,
+The drawn integrator (`layout/pohsi_integrator.py`, 200.0 by 160.4 um, 32,074 um2) passes the kit's KLayout DRC,
 Magic's full DRC and netgen LVS in `signoff run signoff/pohsi_integrator.toml`:
 
 ![drawn integrator](doc/pohsi_integrator.png)
