@@ -86,7 +86,7 @@ Operating conditions
      - as simulated
    * - Input amplitude
      - modulation index (peak input over I0) up to 1000 at tt, 500 at slow
-     - THD 0.50% and 0.99% there (transistors)
+     - THD 0.75% and 1.26% there (transistors)
 
 Electrical characteristics
 --------------------------
@@ -99,14 +99,14 @@ bias block, splitter and output stage (with junction areas and estimated wire lo
 drawn integrator's extracted netlist (Magic's, with each n-well's edge capacitance) in all three
 places.
 
-Runs: (1) ``signoff run --release signoff/pohsi.toml`` at commit eb837bd, which ends SIGNOFF
-PASS. (2) ``make crossings``
-at commit 162cc03 (``doc/crossings.md``); the output stage's cascode bias was widened after it and
-only ``output_dc`` was rerun at the crossings. (3) ``signoff sim signoff/pohsi.toml thd --at mi=M``
-at commit f29cdd1 and ``make datasheet`` at commit 8d05c63 (m = 300 at tt), both on the netlists
-of ff5d198. (4) the model bench in run (1), which makes its own block runs and whole-filter .ac at each
-corner; ``make datasheet`` at commit 8d05c63 gave the same figures at tt. (5) ``make offset`` at
-commit 2ac6969, 24 fixed-seed mismatch samples of the startup bench at tt and at slow.
+Runs: (1) ``signoff run signoff/pohsi.toml`` in the clean-clone CI run of commit 8a12879, which
+ends SIGNOFF PASS. (2) ``make crossings`` at commit 66fc27d (``doc/crossings.md``) for the crossed
+corners, whose netlists and benches are those of 8a12879, and ``signoff run
+signoff/pohsi_crossings.toml`` in the same CI run for the noise at tt, 1.62 V, 0 C. (3) ``make
+datasheet`` at commit 66fc27d for m = 100 and 300 at tt, and ``signoff sim signoff/pohsi.toml thd
+--at mi=M --samples 0`` on the same tree for m = 1000 at tt and m = 500 at slow. (4) the model
+bench in run (1), which makes its own block runs and whole-filter .ac at each corner. (5) ``make
+offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench at tt and at slow.
 
 .. list-table::
    :header-rows: 1
@@ -121,141 +121,141 @@ commit 2ac6969, 24 fixed-seed mismatch samples of the startup bench at tt and at
      - Source, run
    * - Passband gain at 10 Hz (dB)
      - 0 +- 1
-     - -0.027
-     - -0.075
-     - 0.005
-     - -0.073 (sf, 1.62 V, 0 C)
+     - -0.026
+     - -0.072
+     - 0.006
+     - -0.070 (sf, 1.62 V, 0 C)
      - transistors (1), (2)
    * - -3 dB frequency (Hz)
      - 135 to 165 at tt, 110 to 200
-     - 145.8
-     - 132.1
-     - 156.4
-     - 119.1 (ss, 1.62 V, 70 C), 173.4 (ff, 1.62 V, 0 C)
+     - 149.7
+     - 139.7
+     - 156.1
+     - 119.1 (ss, 1.62 V, 70 C), 183.9 (ff, 1.62 V, 0 C)
      - transistors (1), (2)
    * - Rejection of 1.5 kHz against 10 Hz, transient (dB)
      - 45 at tt, 40
-     - 61.4
-     - 64.7
-     - 59.7
+     - 63.7
+     - 67.7
+     - 62.3
      - not run
      - transistors (1)
    * - THD, 10 Hz at m = 10 (%)
      - under 2
-     - 0.19
-     - 0.13
-     - 0.32
-     - 0.33 (ff, 1.98 V, 70 C, MIM high)
+     - 0.27
+     - 0.23
+     - 0.36
+     - 0.39 (ff, 1.98 V, 70 C, MIM high)
      - transistors (1), (2)
    * - THD, 10 Hz at m = 30 (%)
      - under 2 at tt (stretch)
-     - 0.24
-     - 0.23
+     - 0.38
      - 0.35
-     - 0.38 (ff, 1.98 V, 70 C, MIM high)
+     - 0.44
+     - 0.50 (ff, 1.98 V, 70 C, MIM high)
      - transistors (1), (2)
-   * - THD, 10 Hz at m = 300 / 500 / 1000 (%)
+   * - THD, 10 Hz at m = 100 / 300 / 500 / 1000 (%)
      -
-     - 0.34 / - / 0.50
-     - 0.48 / 0.99 / -
+     - 0.37 / 0.40 / - / 0.75
+     - - / - / 1.26 / -
      - not run
      - not run
      - transistors (3)
    * - Input-referred noise, 1 to 150 Hz (pA rms)
      - under 5 at tt
-     - 1.90
+     - 1.81
      -
      -
-     -
-     - transistors, .noise (1)
+     - 1.63 (tt, 1.62 V, 0 C)
+     - transistors, .noise (1), (2)
    * - Quiescent power, I0 included (nW)
      - under 100 at tt
      - 80.1
-     - 69.1
+     - 69.2
      - 92.2
      - 93.7 (fs, 1.98 V, 70 C)
      - transistors (1), (2)
    * - Step overshoot, I0 step (%)
      - under 3
-     - 1.82
-     - 1.88
-     - 1.81
-     - 2.17 (ff, 1.62 V, 0 C)
+     - 2.25
+     - 2.36
+     - 2.19
+     - 2.76 (ss, 1.62 V, 0 C, MIM low)
      - transistors (1), (2)
    * - Settling after a 100 us supply ramp (ms)
      - under 20
      - 4.6
-     - 4.9
-     - 4.9
-     - 5.9 (ss, 1.62 V, 70 C)
+     - 5.0
+     - 5.0
+     - 5.6 (ss, 1.62 V, 70 C)
      - transistors (1), (2)
    * - Mismatch runs meeting gain and corner
      - 36 of 40 at slow
      -
      - 40 of 40
      -
-     -
+     - 39 of 40 (ss, 1.62 V, 70 C)
      - transistors (1)
    * - Output offset at rest, mean / sigma over mismatch (nA)
      -
-     - 0.076 / 0.127
-     - 0.079 / 0.124
+     - 0.007 / 0.064
+     - 0.013 / 0.063
      - not run
      - not run
      - transistors (5)
    * - -3 dB frequency (Hz)
      - 135 to 165 at tt (project row)
-     - 145.5
-     - 132.1
-     - 155.7
+     - 150.2
+     - 140.3
+     - 156.7
      -
      - model (4)
    * - Model against transistors, -3 dB frequency (%)
      - within 5
-     - -0.20
-     - +0.02
-     - -0.43
+     - +0.30
+     - +0.44
+     - +0.38
      -
      - model (4)
    * - THD, 10 Hz at m = 10 / 30 (%)
      -
-     - 0.20 / 0.22
-     - 0.18 / 0.23
-     - 0.26 / 0.26
+     - 0.24 / 0.29
+     - 0.22 / 0.31
+     - 0.29 / 0.32
      -
      - model (4)
    * - Input-referred noise, 1 to 150 Hz (pA rms)
      -
+     - 1.62
+     - 1.55
      - 1.70
-     - 1.67
-     - 1.76
      -
      - model (4)
    * - Dynamic range (dB)
      - 80 at tt (stretch)
-     - at least 106.3
+     - at least 106.8
      -
      -
      -
      - model (4)
 
 The dynamic range is the rms input at 2% THD over the integrated quiescent input noise. The model's
-THD at tt is still 0.37% at m = 1000, the top of its measured block laws, so the figure is taken at
-m = 1000 and is a lower bound. At slow the model reaches 2% at m = 521, and the transistors read
-0.99% at m = 500.
+THD at tt is still 0.47% at m = 1000, the top of its measured block laws, so the figure is taken at
+m = 1000 and is a lower bound. At slow the model reaches 2% at m = 516, and the transistors read
+1.26% at m = 500.
 
 Curves
 ------
 
 Every plot is made by ``make datasheet`` (``tools/datasheet.py``) from fresh runs of the benches
 named in its footnote, on the netlists described above. The committed plots are from the run at
-commit 8d05c63.
+commit 66fc27d (the netlists and benches of 8a12879).
 
 .. image:: plots/ac_magnitude.png
 
 .. image:: plots/ac_group_delay.png
 
-At low frequency the group delay is about 2.35 ms at tt, 2.57 ms at slow and 2.23 ms at fast.
+At low frequency the group delay is about 2.41 ms at tt, 2.57 ms at slow and 2.33 ms at fast.
 
 .. image:: plots/thd.png
 
@@ -323,17 +323,17 @@ characteristics) takes 24 fixed-seed samples at each corner:
      - Sigma (nA)
      - Range (nA)
    * - tt (1.8 V, 27 C)
-     - 0.076
-     - 0.127
-     - -0.151 to +0.381
+     - 0.007
+     - 0.064
+     - -0.101 to +0.146
    * - slow (ss, 1.62 V, 0 C)
-     - 0.079
-     - 0.124
-     - -0.147 to +0.374
+     - 0.013
+     - 0.063
+     - -0.089 to +0.148
 
-A sigma of 0.125 nA is a quarter of I0, or 2.5% of the peak of an m = 10 signal. The nominal runs
-(no mismatch) read -0.006 nA at tt and -0.001 nA at slow, so nearly all of the offset comes from
-mismatch.
+A sigma of 0.064 nA is an eighth of I0, or 1.3% of the peak of an m = 10 signal. It halved with the
+larger divider devices (0.127 nA at tt with a2 and b2 at 10/1). The nominal runs (no mismatch) read
+-0.006 nA at tt and -0.001 nA at slow in run (1), so nearly all of the offset comes from mismatch.
 
 Limits of this datasheet
 ------------------------
@@ -344,6 +344,6 @@ Limits of this datasheet
 - ngspice's devices make no noise in a transient, so the THD, step and start-up runs are
   noiseless, and the noise figures come from .noise at the operating point alone.
 - Rejection, the step's VREF excursion and the model were not run at the crossings.
-- The model's THD is within 0.1 percentage point of the transistors' at m = 10 and 30 at every
-  corner, and runs low at large m at tt (0.37% against 0.50% at m = 1000). Its noise is 10% under
+- The model's THD is within 0.12 percentage point of the transistors' at m = 10 and 30 at every
+  corner, and runs low at large m at tt (0.47% against 0.75% at m = 1000). Its noise is 11% under
   the transistors' at tt.

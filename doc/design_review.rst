@@ -262,9 +262,9 @@ otherwise.
      - serious
      - ``sim`` builds the extracted integrator first
      - ``.ci/run`` runs ``make sim`` and then ``make check`` on its clean checkout
-     - The clean-clone ``.ci/run`` of commit 776648a (empty HOME) ran ``make sim``,
-       which built the extracted integrator and read 150.92 Hz and 0.247% THD (m = 10) at tt, then
-       ``make check``
+     - The clean-clone ``.ci/run`` of commit 8a12879 (empty HOME) ran ``make sim``, which built the
+       extracted integrator and read 149.74 Hz and 0.27% THD (m = 10) at tt, then ``make check``,
+       which passed
    * - At tt, 1.62 V, 0 C Newton fails and ngspice's 10 us transient operating point lands in the
        zero-current state, so the startup bench read 1000 ms and the noise bench 5.08e7 pA
      - serious
@@ -273,8 +273,8 @@ otherwise.
        power-up, and a circuit that never starts fails it
      - rows startup (20 ms) and noise (5 pA, stretch) at tt_low_cold in
        ``signoff/pohsi_crossings.toml``
-     - startup 4.40 ms and noise 1.756 pA at tt, 1.62 V, 0 C (``signoff sim
-       signoff/pohsi_crossings.toml startup|noise --corner tt_low_cold``, commit 2b1ffdc)
+     - startup 4.83 ms and noise 1.630 pA at tt, 1.62 V, 0 C (clean-clone CI run of commit
+       8a12879)
    * - CI took 27 min and about 170 CPU-minutes, most of it in the ac bench's mismatch samples,
        each of which missed Newton and ran the 100 ms fallback
      - moderate
@@ -283,7 +283,9 @@ otherwise.
        (about 3 s against about 170 s). The thd and function transients are 100 ms shorter, with
        the same windows
      - CI time in the README
-     - RESULT_19
+     - not met: the clean-clone ``.ci/run`` of commit 8a12879 took 44 min and 197 CPU-minutes
+       (a crossing run of three simulations shared the machine). The block rows at eleven corners
+       and the model bench at three take most of it (design failures, "CI over its time")
    * - At ss, 1.62 V, 70 C (a legal corner) 31 of 200 samples missed 110 Hz (84.5%), and tt sat at
        145.8 Hz
      - serious
@@ -295,7 +297,8 @@ otherwise.
      - ``make mismatch`` (200 samples at slow and at slow with 70 C); row mismatch_slow_hot
        (40 samples, at least 95%) in ``signoff/pohsi.toml``
      - f3db 149.74 Hz at tt. 200 of 200 samples at slow (sigma 3.95%) and 196 of 200 at slow
-       with 70 C (98%, sigma 3.46%, lowest 104.5 Hz), commit dc4135d (mismatch note); RESULT_ROW
+       with 70 C (98%, sigma 3.46%, lowest 104.5 Hz), commit dc4135d (mismatch note). Row mismatch_slow_hot reads 0.975 (39 of 40) in the clean-clone CI run of
+       commit 8a12879
    * - The drawn loops were not in common centroid, so a gradient along the row of wells unbalanced
        U against L and the dividers against B
      - moderate
@@ -313,8 +316,8 @@ otherwise.
      - The startup bench prints the rest output (offset_na) after its power-up, and ``make offset``
        runs it over 24 mismatch samples at tt and at slow
      - datasheet, electrical table
-     - mean 0.076 and 0.079 nA, sigma 0.127 and 0.124 nA at tt and slow (24 samples each,
-       ``make offset`` at commit 2ac6969, before the dividers grew)
+     - mean 0.007 and 0.013 nA, sigma 0.064 and 0.063 nA at tt and slow (24 samples each,
+       ``make offset`` on the tree of 8a12879); 0.127 and 0.124 nA sigma before the dividers grew
    * - The plan's mismatch budget gave the divider pairs about 1/sqrt(3) of each coefficient's
        error, while the Bessel corner moves by 0.48, 0.78 and -0.26 of a, k and d
      - moderate

@@ -297,6 +297,13 @@ CI over its time
    indices), and junctions 40 s against 60 s at tt_high_hot and 37 s against 65 s at sf_low_cold.
    One power-up shared by the three junction cases, paused with ngspice's ``stop`` and ``resume``,
    read the rest current 1.7 pA away even with 50 us steps and was dropped.
+   The model bench now starts each block deck from a 10 ms power-up's state (2.5 against 3.4 minutes
+   at tt), the ac bench's samples share their corner's nominal operating point through build/settled
+   (about 10 s less each), and the tails bench's 100 ms fallback makes its 10 ms reruns rare (1.5
+   against 6 minutes at tt, 1.98 V, 70 C). The dividers then grew to 30/3 and 37.5/3, which adds
+   fingers to every simulation of the drawn integrator. The clean-clone ``.ci/run`` of 8a12879 took
+   44 minutes and 197 CPU-minutes, with a crossing run of three simulations on the same machine, so
+   CI is still over its aim of 60 CPU-minutes.
 
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than

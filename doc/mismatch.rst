@@ -488,7 +488,9 @@ C --samples 0`` at tt, slow and fast):
    * - ff, 1.62 V, 70 C, MIM low
      - 156.0 Hz
 
-The hot slow crossing now sits at 0.795 of tt against 0.803 on the common-centroid cell before.
+Over the three locked corners and the eleven crossed corners (``make crossings`` at commit 66fc27d,
+the crossing table in ``doc/crossings.md``) f3db spans 119.1 Hz (ss, 1.62 V, 70 C, MIM high) to
+183.9 Hz (ff, 1.62 V, 0 C, MIM low), with tt at 149.7 Hz. The hot slow crossing now sits at 0.795 of tt against 0.803 on the common-centroid cell before.
 The sizes alone moved it little on the schematic, so most of that comes with the larger MIMs and
 the longer lines. The yield runs were made on the same commit with the commands of the yield
 section and ``-j 2``:

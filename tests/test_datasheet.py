@@ -281,3 +281,18 @@ def test_missing_model_thd_fails(tmp_path):
     runs = make_runs(tmp_path / "runs")
     missing = str(tmp_path / "none.txt")
     assert datasheet.main(arguments(runs, tmp_path / "plots", "--model-thd", missing)) == 1
+
+
+def test_command_bench_corner_from_its_header(tmp_path):
+    with open(tmp_path / "header.spice", "w") as handle:
+        handle.write("* slow\n.param MC_MM_SWITCH=0\n.temp 0\n.param vdd=1.62\n.param vload=0.9\n")
+    assert datasheet.read_corner(str(tmp_path)) == "slow, 1.62 V, 0 C"
+
+
+@pytest.mark.parametrize("text", ["* slow\n.temp 0\n", "* slow\n.temp 0\n.param vdd=1.6x\n",
+                                  ".temp 0\n.param vdd=1.62\n"])
+def test_garbled_command_bench_header_fails(tmp_path, text):
+    with open(tmp_path / "header.spice", "w") as handle:
+        handle.write(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_corner(str(tmp_path))

@@ -124,7 +124,10 @@ def read_figures(folder):
 
 
 def read_corner(folder):
-    """The corner as signoff names it on the deck's first line, e.g. `tt, 1.8 V, 27 C`."""
+    """The corner as signoff names it, e.g. `tt, 1.8 V, 27 C`: from the deck's first line, or for a
+    command bench from its header's title, supply and temperature."""
+    if not os.path.exists(os.path.join(folder, "run.sp")) and os.path.exists(os.path.join(folder, "header.spice")):
+        return header_corner(os.path.join(folder, "header.spice"))
     path = os.path.join(folder, "run.sp")
     try:
         with open(path) as handle:
@@ -135,6 +138,20 @@ def read_corner(folder):
     if not match:
         raise DatasheetError(f"{path} does not begin with its corner")
     return match.group(1)
+
+
+def header_corner(path):
+    with open(path) as handle:
+        text = handle.read()
+    title = re.match(r"^\*\s*(\S+)", text)
+    supply = re.findall(r"^\.param vdd=(\S+)\s*$", text, re.M)
+    temperature = re.findall(r"^\.temp (\S+)\s*$", text, re.M)
+    if not title or len(supply) != 1 or len(temperature) != 1:
+        raise DatasheetError(f"{path} does not name its corner, supply and temperature")
+    try:
+        return f"{title.group(1)}, {float(supply[0]):g} V, {float(temperature[0]):g} C"
+    except ValueError:
+        raise DatasheetError(f"{path} has a supply or temperature that is not a number") from None
 
 
 def read_source(folder):

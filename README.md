@@ -32,35 +32,37 @@ of 29.52 um square, 17.4 pF at typical) and the coefficients come from Io1 : Io2
 
 ## Results
 
-Every figure below is from `signoff run --release signoff/pohsi.toml` at commit eb837bd, which
-ends SIGNOFF PASS. The integrator is drawn and simulated in all three places from its own
-extracted netlist (Magic's, with each n-well's edge capacitance added); the bias block, splitter and
-output stage are schematics with junction areas and estimated wire loads. The corners are tt (1.8 V,
-27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
+Every figure below is from `signoff run signoff/pohsi.toml` in the clean-clone CI run of commit
+8a12879, which ends SIGNOFF PASS. The integrator is drawn and simulated in all three places from its
+own extracted netlist (Magic's, with each n-well's edge capacitance added); the bias block, splitter
+and output stage are schematics with junction areas and estimated wire loads. The corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.027 | -0.075 | 0.005 |
-| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 145.8 | 132.1 | 156.4 |
-| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 61.4 | 64.7 | 59.7 |
-| THD, 10 Hz at m = 10 (%) | under 2 | 0.19 | 0.13 | 0.32 |
-| THD, 10 Hz at m = 30 (%, stretch at tt) | under 2 at tt | 0.24 | 0.23 | 0.35 |
-| Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.90 | | |
-| Quiescent power, I0 included (nW) | under 100 at tt | 80.1 | 69.1 | 92.2 |
+| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.026 | -0.072 | 0.006 |
+| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 149.7 | 139.7 | 156.1 |
+| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 63.7 | 67.7 | 62.3 |
+| THD, 10 Hz at m = 10 (%) | under 2 | 0.27 | 0.23 | 0.36 |
+| THD, 10 Hz at m = 30 (%, stretch at tt) | under 2 at tt | 0.38 | 0.35 | 0.44 |
+| Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.81 | | |
+| Quiescent power, I0 included (nW) | under 100 at tt | 80.1 | 69.2 | 92.2 |
 | Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 40 | |
-| Step overshoot, I0 step (%) | under 3 | 1.82 | 1.88 | 1.81 |
-| Settling after a 100 us supply ramp (ms) | under 20 | 4.6 | 4.9 | 4.9 |
-| Model f3db against the transistors (%) | within 5 | -0.20 | +0.02 | -0.43 |
-| Dynamic range (dB, stretch, model) | 80 at tt | at least 106.3 | | |
+| Step overshoot, I0 step (%) | under 3 | 2.25 | 2.36 | 2.19 |
+| Settling after a 100 us supply ramp (ms) | under 20 | 4.6 | 5.0 | 5.0 |
+| Model f3db against the transistors (%) | within 5 | +0.30 | +0.44 | +0.38 |
+| Dynamic range (dB, stretch, model) | 80 at tt | at least 106.8 | | |
 
 The last two rows are from the model bench, whose block runs and whole-filter .ac it makes itself
-at each corner. The model's own f3db is 145.5 / 132.1 / 155.7 Hz and its THD at m = 10 is 0.20 /
-0.18 / 0.26% (tt / slow / fast). Its THD at tt stays under 2% up to m = 1000, the top of its block
+at each corner. The model's own f3db is 150.2 / 140.3 / 156.7 Hz and its THD at m = 10 is 0.24 /
+0.22 / 0.29% (tt / slow / fast). Its THD at tt stays under 2% up to m = 1000, the top of its block
 laws, so the dynamic range is quoted there as a lower bound. The datasheet (`doc/datasheet.rst`)
 has every figure with its run, the plots and what was not run.
 
-The locked processes at their other ends give 119.1 Hz (slow at 70 C) and 173.4 and 155.7 Hz (fast
-at 1.62 V, 0 and 70 C). The crossed corners are in `doc/crossings.md`. The project's own rows
+The locked processes at their other ends give 119.1 Hz (slow at 70 C) and 183.9 and 156.0 Hz (fast
+at 1.62 V, 0 and 70 C), and 39 of the first 40 mismatch samples at slow with 70 C meet gain and
+corner (row mismatch_slow_hot, at least 95%). Over 200 samples the f3db sigma is 3.95% at slow and
+3.46% at slow with 70 C, where 196 meet (`doc/mismatch.rst`). The crossed corners are in `doc/crossings.md`. The project's own rows
 (headroom, junctions, reference current, supply sensitivity, VREF, the splitter's copy error, the
 local loops' overshoot and ringing) are in `signoff/pohsi.toml`, `signoff/pohsi_crossings.toml` and
 `signoff/blocks/`, and their figures are in `doc/design_review.rst`. Two of them are not met at the
@@ -103,9 +105,12 @@ Other jobs, outside CI:
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. On a clean
-clone of commit 2b1ffdc it took 65 minutes of wall time and 200 CPU-minutes (user time) on this
-8-core machine, which other jobs kept at a load of 11 to 13, so it is still over the 20 minutes and
-60 CPU-minutes that CI aims at. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
+clone of commit 8a12879 it took 44 minutes of wall time and 197 CPU-minutes (user time) on this
+8-core machine, which a crossing run of three simulations shared, so it is still over the 20 minutes
+and 60 CPU-minutes that CI aims at. On a 2-core machine that is about 100 minutes. Most of it is the
+block rows at every corner of both whole-filter configurations (splitter_step, integrator_tails,
+thd and step at 11 corners) and the model bench at three (doc/failures.rst, "CI over its time").
+signoff's last line is its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
 `signoff/pohsi.toml` and `signoff/pohsi_integrator.toml`. On `signoff/pohsi_crossings.toml` it ends
 SIGNOFF OPEN, because two project rows stay unmet at sf, 1.62 V, 0 C (x_node_margin, -0.034 V, and
 headroom_margin, -0.018 V). Three recorded attempts (`doc/attempts/`) leave them out of reach, and
