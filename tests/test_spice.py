@@ -80,7 +80,7 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
 # nodesets from the end of a power-up
 
 def test_raw_nodesets_take_the_last_point_and_node_voltages_only():
-    lines = spice.raw_nodesets((CASES / "powerup.raw").read_text())
+    lines = spice.raw_nodesets((CASES / "powerup_rawfile.txt").read_text())
     assert lines == [".nodeset v(xd1.vcap)=4.2000000000e-01", ".nodeset v(xu1)=-3.1000000000e-01"]
 
 
@@ -93,7 +93,7 @@ def test_raw_nodesets_take_the_last_point_and_node_voltages_only():
     ("\t2\tv(xd1.vcap)\tvoltage\n", ""),          # a variable left out of the list
 ])
 def test_raw_nodesets_refuse_a_garbled_rawfile(change):
-    text = (CASES / "powerup.raw").read_text()
+    text = (CASES / "powerup_rawfile.txt").read_text()
     assert change[0] in text
     with pytest.raises(spice.SpiceError):
         spice.raw_nodesets(text.replace(*change))
