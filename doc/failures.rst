@@ -292,7 +292,8 @@ CI over its time
    points (-0.0058494 nA at rest at tt, against -0.0058497 nA with 50 us). The overshoots moved
    by less than 0.0001 points at tt, fast and sf_low_cold, THD and residue by less than 0.00001
    points at tt, slow and sf_low_cold, and the junction voltages by less than 10 uV at tt,
-   tt_high_hot and sf_low_cold. With the old and new bench run side by side, splitter_step took
+   tt_high_hot and sf_low_cold. At large m the 20 ms start reads 0.7521% at m = 1000 at tt and
+   1.2580% at m = 500 at slow, against 0.7525% and 1.2576% with the 50 ms start. With the old and new bench run side by side, splitter_step took
    133 s against 149 s of CPU at sf_low_cold, thd 88 s against 107 s at tt (both modulation
    indices), and junctions 40 s against 60 s at tt_high_hot and 37 s against 65 s at sf_low_cold.
    One power-up shared by the three junction cases, paused with ngspice's ``stop`` and ``resume``,
