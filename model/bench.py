@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import pohsi_model as model  # noqa: E402
+import settled  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,11 +37,18 @@ def simulate(name, folder, header, netlist):
     A block deck starts from the state its circuit reaches after a 10 ms power-up: its circuit has
     more than one operating point, and the transient fallback of a plain `op` can end in another
     one (at slow it gave an integrator a negative Icosh). Newton must then converge from that state
-    without the fallback. The filter deck is the ac bench as the specification runs it.
+    without the fallback. The filter deck is the ac bench as the specification runs it, from the
+    corner's settled state that the ac bench itself starts from.
     """
     try:
         if name == "filter":
-            return spice.run(DECKS[name], folder, name, header, netlist)
+            state = settled.settled_state(DECKS[name], folder, header, netlist)
+            (folder / "rest.nodeset").write_text(state)
+            output = spice.run(DECKS[name], folder, name, header, netlist,
+                               tail=[*spice.header_params(header), ".include rest.nodeset"])
+            if "Transient op started" in output:
+                raise BenchError("filter: Newton missed the settled state, and the fallback may end elsewhere")
+            return output
         start = spice.power_up(DECKS[name], folder, "powerup", header, netlist)
         (folder / "powerup.nodeset").write_text("\n".join(start) + "\n")
         output = spice.run(DECKS[name], folder, name, header, netlist, extra=[".include powerup.nodeset"])
@@ -255,11 +263,12 @@ def figures(params, transistors, thd_points=(10, 30)):
         "f3db_error_pct": 100 * (f3db / transistors - 1),
         "gain_db": model.gain_db(params),
     }
+    known = {}
     for mi in thd_points:
-        values[f"thd_m{mi}_pct"] = model.thd_pct(params, mi)
+        known[mi] = values[f"thd_m{mi}_pct"] = model.thd_pct(params, mi)
     freq, density, in_rms = model.input_noise(params)
     values["in_rms_pa"] = in_rms * 1e12
-    dr, found, bounded = model.dynamic_range(params, in_rms)
+    dr, found, bounded = model.dynamic_range(params, in_rms, known=known)
     values["dr_db"] = dr
     values["dr_mi"] = found
     values["dr_thd_reached"] = 0 if bounded else 1

@@ -101,8 +101,8 @@ def test_settled_command_runs_read_the_deck_log(tmp_path):
         sample = folder / f"slow_sample_{index}"
         sample.mkdir()
         (sample / "command.log").write_text(f"gain_db = 0.1\nf3db_hz = {f3db}\n")
-        (sample / "rest.log").write_text(DONE)
-        (sample / "deck.log").write_text(f"gain_db = 0.1\nf3db_hz = {f3db}\n{DONE}")
+        (sample / "powerup.log").write_text(DONE)
+        (sample / "run.log").write_text(f"gain_db = 0.1\nf3db_hz = {f3db}\n{DONE}")
     summary = mismatch.summary(mismatch.read_run(str(folder), 2))
     assert summary["met"] == 1 and summary["f3db_min_hz"] == pytest.approx(105.0)
 
@@ -110,5 +110,5 @@ def test_settled_command_runs_read_the_deck_log(tmp_path):
 def test_settled_command_run_that_failed_at_its_operating_point_is_a_miss(tmp_path):
     sample = tmp_path / "slow_sample_1"
     sample.mkdir()
-    (sample / "rest.log").write_text("Error: no convergence\n")
+    (sample / "powerup.log").write_text("Error: no convergence\n")
     assert mismatch.read_run(str(tmp_path), 1) == [None]

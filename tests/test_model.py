@@ -117,6 +117,13 @@ def test_dynamic_range_is_bounded_where_the_limit_is_never_reached():
     assert bounded and found == 30
 
 
+def test_dynamic_range_takes_a_known_thd_as_given():
+    params = with_delays(model.ideal_parameters())
+    # a known 5% at m = 30 puts the 2% point between 10 and 30, where the law alone never reaches it
+    dr, found, bounded = model.dynamic_range(params, 1e-12, grid=(10, 30), steps=1, known={30: 5.0})
+    assert not bounded and found == pytest.approx(np.sqrt(10 * 30))
+
+
 # noise
 
 def test_white_noise_at_the_input_integrates_over_the_band():

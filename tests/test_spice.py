@@ -45,23 +45,7 @@ def test_figures_refuse_a_value_that_is_not_a_number():
         spice.figures("f3db_hz = 14x.5\n")
 
 
-# the rest deck
-
-def test_rest_deck_keeps_the_circuit_and_the_fallback(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\nr1 a 0 1k\n.control\noptran 1 1 1 10u 100m 0\nac dec 5 1 10\n.endc\n.end\n")
-    text = settled.rest_deck(deck, tmp_path).read_text().splitlines()
-    assert text[:2] == ["title", "r1 a 0 1k"]
-    assert "optran 1 1 1 10u 100m 0" in text and "op" in text and "print all > rest.txt" in text
-    assert not any(line.startswith("ac ") for line in text)
-
-
-def test_rest_deck_needs_a_control_section(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\nr1 a 0 1k\n.end\n")
-    with pytest.raises(spice.SpiceError):
-        settled.rest_deck(deck, tmp_path)
-
+# runs
 
 def test_run_fails_on_a_missing_deck(tmp_path):
     with pytest.raises(OSError):
@@ -151,17 +135,54 @@ def test_rest_key_fails_on_a_missing_include(tmp_path):
         settled.rest_key(rest, header, cells)
 
 
-def test_nominal_reads_the_cache_and_writes_it_once(tmp_path, monkeypatch):
-    monkeypatch.setattr(settled, "CACHE", tmp_path / "cache")
+def divider(tmp_path, header_lines=("* tt", ".param MC_MM_SWITCH=0")):
     deck = tmp_path / "deck.sp"
-    deck.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n.endc\n.end\n")
+    deck.write_text("divider\n.param rlow=3k\nv1 a 0 1\nr1 a b 1k\nr2 b 0 {rlow}\n"
+                    ".control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
     header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    header.write_text("\n".join(header_lines) + "\n")
     cells = tmp_path / "cells.spice"
     cells.write_text("* none\n")
-    first = settled.nominal(deck, tmp_path / "run1", header, cells)
-    assert ".nodeset v(b)=7.5000000000e-01" in first.splitlines()
-    assert len(list((tmp_path / "cache").iterdir())) == 1
+    return deck, header, cells
+
+
+def test_settled_state_reads_the_cache_and_writes_it_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(settled, "CACHE", tmp_path / "cache")
+    deck, header, cells = divider(tmp_path)
+    first = settled.settled_state(deck, tmp_path / "run1", header, cells)
+    values = dict(line.split("=") for line in first.splitlines())
+    assert float(values[".nodeset v(b)"]) == pytest.approx(0.75)
+    assert len(list((tmp_path / "cache").glob("*.nodeset"))) == 1
     # a second sample of the corner runs no simulation
-    second = settled.nominal(deck, tmp_path / "run2", header, cells)
-    assert second == first and not (tmp_path / "run2" / "rest.log").exists()
+    second = settled.settled_state(deck, tmp_path / "run2", header, cells)
+    assert second == first and not (tmp_path / "run2" / "powerup.log").exists()
+
+
+def test_tail_parameters_override_the_deck_defaults(tmp_path):
+    deck, header, cells = divider(tmp_path, ("* tt", ".param rlow=1k"))
+    (name, value), = spice.figures(spice.run(deck, tmp_path, "run", header, cells,
+                                              tail=spice.header_params(header)))
+    # the row's 1k over the deck's own 3k halves the supply
+    assert name == "vb" and float(value) == pytest.approx(0.5)
+    # included before the deck, the header loses to the deck's default
+    (_, value), = spice.figures(spice.run(deck, tmp_path, "plain", header, cells))
+    assert float(value) == pytest.approx(0.75)
+
+
+def test_settled_command_prints_the_deck_and_post_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(settled, "CACHE", tmp_path / "cache")
+    deck, header, cells = divider(tmp_path)
+    code = settled.main([str(deck), "--folder", str(tmp_path / "run"), "--header", str(header),
+                         "--netlist", str(cells), "--post", "echo 'twice = 1.5'"])
+    printed = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert float(printed[0].split(" = ")[1]) == pytest.approx(0.75)
+    assert printed[1] == "twice = 1.5"
+
+
+def test_settled_command_fails_when_its_post_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(settled, "CACHE", tmp_path / "cache")
+    deck, header, cells = divider(tmp_path)
+    code = settled.main([str(deck), "--folder", str(tmp_path / "run"), "--header", str(header),
+                         "--netlist", str(cells), "--post", "exit 3"])
+    assert code != 0

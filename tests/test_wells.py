@@ -55,3 +55,44 @@ def test_empty_report_fails(tmp_path):
     empty.write_text("# net area_um2 edge_um\n")
     with pytest.raises(wells.WellError):
         wells.read_wells(str(empty))
+
+
+def merged(name):
+    with open(case(name)) as handle:
+        return wells.merge_devices(handle.read()).splitlines()
+
+
+def test_parallel_fingers_merge_with_summed_junctions():
+    lines = merged("wells_fingers.spice")
+    fingers = [line.split() for line in lines if line.startswith("X0 ")]
+    assert len(fingers) == 1
+    words = fingers[0]
+    assert words[1:6] == ["OUT", "IN", "sa", "sa", "sky130_fd_pr__pfet_01v8"]
+    params = dict(word.split("=") for word in words[6:])
+    assert params["m"] == params["mult"] == "3"
+    # on OUT: 0.75, 0.6 (the turned finger's source) and 0.75; on sa: 1.5, 0.3 and 0.75
+    assert float(params["ad"]) == pytest.approx(0.7)
+    assert float(params["as"]) == pytest.approx(0.85)
+    assert float(params["pd"]) == pytest.approx((5.3 + 4.6 + 5.3) / 3)
+    assert float(params["ps"]) == pytest.approx((10.6 + 2.3 + 5.3) / 3)
+    assert not any(line.startswith(("X1 ", "X2 ")) for line in lines)
+
+
+def test_dummy_left_out_and_other_devices_kept():
+    lines = merged("wells_fingers.spice")
+    assert not any(line.startswith("X3 ") for line in lines)
+    other = next(line for line in lines if line.startswith("X4 "))
+    assert "m=" not in other and "l=2" in other
+    assert "X5 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in lines
+    assert "C0 sa VSS 1.2e-14" in lines
+    assert any(line.startswith("* 5 transistors: 1 with all four") for line in lines)
+
+
+def test_multiplied_device_fails():
+    with pytest.raises(wells.WellError):
+        wells.merge_devices(".subckt c A B\nX0 A B A A sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n.ends\n")
+
+
+def test_garbled_parameter_fails():
+    with pytest.raises(wells.WellError):
+        wells.merge_devices(".subckt c A B\nX0 A B A A sky130_fd_pr__nfet_01v8 w=1 l\n.ends\n")

@@ -61,9 +61,9 @@ def read_sample(path):
 
 
 def sample_log(folder):
-    """ngspice's log of one sample: run.log of a deck bench, or the deck's own log of the settled
-    command bench, whose operating-point log stands in where the deck never ran."""
-    for name in ("run.log", "deck.log", "rest.log"):
+    """ngspice's log of one sample: run.log, which the settled command bench also writes for its
+    deck, or its power-up's log where the deck never ran."""
+    for name in ("run.log", "powerup.log"):
         path = os.path.join(folder, name)
         if os.path.exists(path):
             return path

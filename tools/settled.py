@@ -1,20 +1,29 @@
-"""Runs a whole-filter deck from the operating point of its own corner with mismatch switched off.
+"""Runs a bench deck from the settled state of its circuit, then the bench's own post-processing.
 
-Newton fails on most mismatch samples of the drawn filter, and ngspice's transient fallback then
-costs about 30 s of CPU a run. Started from the nominal solution of the same corner, which sits
-within about 10 mV of every sample's, Newton converges in a few iterations. The nominal operating
-point itself keeps the deck's own fallback (optran), so a corner where Newton fails nominally still
-settles. The deck then runs unchanged with those nodesets, and its figures are passed on.
+The drawn filter has more than one operating point. Newton misses it at most corners and under
+mismatch, and ngspice's fallback, a transient from wherever the failed stepping left the nodes, can
+end in another state: at tt the step bench read a step gain of -1264 that way. So a deck starts from
+the state its rest circuit reaches in a real power-up. Every node starts at 0 V with the supplies on,
+mismatch off, and the transient runs 30 ms, six times the slowest settling the startup bench reads;
+its last point becomes the deck's .nodeset lines. Newton then converges from there in a few
+iterations, under mismatch too, and the deck's own fallback stays for a point it still misses.
 
-The samples of one corner share that nominal operating point, so it is kept in build/settled under a
-key of everything it depends on, and each later sample of the corner reads it from there.
+The rest circuit is the deck's own, or --rest names another deck with the same nodes (the ac deck for
+the whole filter, whose input sits at 0). The state depends only on that circuit, the corner and the
+cells, so it is kept in build/settled under a key of those, and every later run of the corner reads
+it from there; a lock lets one run compute it while the others wait.
+
+The deck's figures are printed, then those of --post, a command run in the project's root as
+signoff runs a bench's post, which reads the files the deck wrote in $SIGNOFF_DIR.
 """
 
 import argparse
+import fcntl
 import hashlib
 import os
 from pathlib import Path
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,24 +31,15 @@ import spice  # noqa: E402
 
 NOMINAL = ".param MC_MM_SWITCH=0"
 CACHE = Path("build/settled")
-
-
-def rest_deck(deck, folder):
-    """The deck's circuit with a control section that takes the operating point alone."""
-    lines = spice.circuit(deck)
-    rest = Path(deck).read_text().splitlines()[len(lines):]
-    fallback = [line for line in rest if line.strip().lower().startswith("optran")]
-    control = [".control", "set num_threads=1", *fallback, "op", "print all > rest.txt", ".endc", ".end"]
-    path = Path(folder) / "rest.sp"
-    path.write_text("\n".join(lines + control) + "\n")
-    return path
+POWER_UP_S = 30e-3
+POWER_UP_STEP_S = 20e-6
 
 
 def rest_key(rest, header, netlist):
-    """A key of what the nominal operating point depends on.
+    """A key of what the settled state depends on.
 
     That is the rest deck with every file it includes, the corner's header and the cells. A sample's
-    header differs from its corner's only in its title line, its mismatch switch (which the rest deck
+    header differs from its corner's only in its title line, its mismatch switch (which the power-up
     sets to 0) and its seed, so those are left out.
     """
     digest = hashlib.sha256()
@@ -52,32 +52,43 @@ def rest_key(rest, header, netlist):
     digest.update(text.encode())
     for name in re.findall(r"^\s*\.include\s+(\S+)\s*$", text, re.M | re.I):
         digest.update(Path(name).read_bytes())
+    digest.update(f"{POWER_UP_S:g} {POWER_UP_STEP_S:g}".encode())
     return digest.hexdigest()[:20]
 
 
-def nominal(deck, folder, header, netlist):
-    """.nodeset lines of the corner's operating point with mismatch off, from the cache when it holds them."""
+def settled_state(rest, folder, header, netlist):
+    """.nodeset lines of the rest circuit's powered state with mismatch off, from the cache when it holds them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    rest = rest_deck(deck, folder)
     cached = CACHE / f"{rest_key(rest, header, netlist)}.nodeset"
-    if cached.is_file():
-        return cached.read_text()
-    spice.run(rest, folder, "rest", header, netlist, extra=[NOMINAL])
-    listing = folder / "rest.txt"
-    if not listing.is_file():
-        raise spice.SpiceError("the nominal operating point was not written")
-    text = "\n".join(spice.nodesets(listing.read_text())) + "\n"
     CACHE.mkdir(parents=True, exist_ok=True)
-    partial = CACHE / f"{cached.name}.{os.getpid()}"
-    partial.write_text(text)
-    os.replace(partial, cached)
-    return text
+    with open(CACHE / f"{cached.stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if cached.is_file():
+            return cached.read_text()
+        tail = [*spice.header_params(header), NOMINAL]
+        lines = spice.power_up(rest, folder, "powerup", header, netlist, until=POWER_UP_S,
+                               step=POWER_UP_STEP_S, tail=tail)
+        text = "\n".join(lines) + "\n"
+        partial = CACHE / f"{cached.name}.{os.getpid()}"
+        partial.write_text(text)
+        os.replace(partial, cached)
+        return text
+
+
+def post(command):
+    """Figures of a post command; a non-zero exit fails."""
+    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise spice.SpiceError(f"the post command failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    return spice.figures(done.stdout)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
+    parser.add_argument("--rest", help="a deck with the same nodes whose circuit sets the rest state (default: the deck)")
+    parser.add_argument("--post", help="a command that reads what the deck wrote and prints more figures")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -87,14 +98,13 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         folder.mkdir(parents=True, exist_ok=True)
-
-        # nominal operating point of this corner
-        (folder / "rest.nodeset").write_text(nominal(args.deck, folder, args.header, args.netlist))
-
-        # the deck itself, with this run's mismatch
-        output = spice.run(args.deck, folder, "deck", args.header, args.netlist,
-                           extra=[".include rest.nodeset"])
+        (folder / "rest.nodeset").write_text(settled_state(args.rest or args.deck, folder, args.header, args.netlist))
+        # the deck itself, with this run's mismatch and the row's parameters over the deck's defaults
+        tail = [*spice.header_params(args.header), ".include rest.nodeset"]
+        output = spice.run(args.deck, folder, "run", args.header, args.netlist, tail=tail)
         found = spice.figures(output)
+        if args.post:
+            found += post(args.post)
     except (spice.SpiceError, OSError) as error:
         print(f"settled: {error}", file=sys.stderr)
         return 1
@@ -102,7 +112,7 @@ def main(argv=None):
         print("settled: the deck printed no figure", file=sys.stderr)
         return 1
     if "Transient op started" in output:
-        print("settled: Newton missed even from the nominal solution; the deck's fallback settled it",
+        print("settled: Newton missed an operating point even from the settled state; the deck's fallback ran",
               file=sys.stderr)
     for name, value in found:
         print(f"{name} = {value}")

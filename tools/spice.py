@@ -11,18 +11,20 @@ class SpiceError(Exception):
     pass
 
 
-def run(deck, folder, name, header, netlist, extra=()):
+def run(deck, folder, name, header, netlist, extra=(), tail=()):
     """Runs deck (a path) in folder with the corner's header and netlist, then extra lines.
 
-    The corner's includes go right after the title line. Any ngspice error, a non-zero exit or a
-    control section that never finished fails the run.
+    The corner's includes go right after the title line, and the tail lines after the deck's circuit,
+    before its control section, where a .param overrides the deck's own. Any ngspice error, a
+    non-zero exit or a control section that never finished fails the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise SpiceError(f"{deck} is empty")
-    text = [lines[0], f".include {header}", f".include {netlist}", *extra, *lines[1:]]
+    body = circuit(deck) if tail else lines
+    text = [lines[0], f".include {header}", f".include {netlist}", *extra, *body[1:], *tail, *lines[len(body):]]
     (folder / f"{name}.cir").write_text("\n".join(text) + "\n")
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log,
@@ -32,6 +34,11 @@ def run(deck, folder, name, header, netlist, extra=()):
     if result.returncode != 0 or errors or DONE not in output:
         raise SpiceError(f"{name}: ngspice failed ({errors[0] if errors else 'exit ' + str(result.returncode)})")
     return output
+
+
+def header_params(header):
+    """The .param lines of a corner's header, to restate after a deck's own defaults."""
+    return [line for line in Path(header).read_text().splitlines() if line.strip().lower().startswith(".param ")]
 
 
 def circuit(deck):
@@ -44,12 +51,12 @@ def circuit(deck):
     return lines[:start]
 
 
-def power_up(deck, folder, name, header, netlist, until=10e-3, step=20e-6):
+def power_up(deck, folder, name, header, netlist, until=10e-3, step=20e-6, tail=()):
     """.nodeset lines for the state the deck's circuit reaches after a power-up.
 
     Every node starts at 0 V with the supplies on (uic), and the transient runs until `until` with
     steps of at most `step`; only its last point is kept. Started from it, Newton finds that state
-    rather than another solution of the same circuit.
+    rather than another solution of the same circuit. Tail lines go after the circuit, as in run().
     """
     control = [".control", "set num_threads=1", "set filetype=ascii",
                f"tran {step:g} {until:g} {until - step:g} {step:g} uic", f"write {name}.raw all",
@@ -57,7 +64,7 @@ def power_up(deck, folder, name, header, netlist, until=10e-3, step=20e-6):
     path = Path(folder) / f"{name}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(circuit(deck) + control) + "\n")
-    run(path, folder, name, header, netlist)
+    run(path, folder, name, header, netlist, tail=tail)
     raw = Path(folder) / f"{name}.raw"
     if not raw.is_file():
         raise SpiceError(f"{name}: the power-up wrote no rawfile")

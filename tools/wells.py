@@ -1,6 +1,17 @@
-"""Adds each n-well's edge capacitance to Magic's extracted netlist of a drawn cell."""
+"""Adds each n-well's edge capacitance to Magic's extracted netlist of a drawn cell, and merges its
+parallel devices.
+
+Magic writes every finger of a drawn device as a device of its own. Fingers that share all four nets
+and the same W, L and NF become one line with m and mult set to their count: m multiplies the
+currents and charges, and mult scales the kit's mismatch draw by 1/sqrt(count), the spread of the
+mean of that many independent fingers. Each finger's drain and source areas and perimeters are
+averaged in the first finger's orientation, so that m times them is the sum. A device whose four
+terminals sit on one net (a dummy) is left out: it stamps nothing between two nets. The kit's
+devices each carry three internal body nodes, so merging shrinks the matrix about threefold.
+"""
 
 import argparse
+from collections import Counter
 import sys
 
 # Zero-bias sidewall capacitance of the kit's n-well to substrate diode
@@ -69,6 +80,74 @@ def add_wells(netlist_text, wells):
     return "\n".join(lines[:ends[0]] + head + added + lines[ends[0]:]) + "\n"
 
 
+def device(words):
+    """A kit device line as (name, drain, gate, source, body, model, parameters), or None."""
+    if len(words) < 6 or words[0][0] not in "Xx" or not words[5].startswith("sky130_fd_pr__"):
+        return None
+    params = {}
+    for word in words[6:]:
+        key, sign, value = word.partition("=")
+        if not sign or not key or not value:
+            raise WellError(f"{words[0]}: unparsed parameter {word}")
+        params[key.lower()] = value
+    if "w" not in params or "l" not in params:
+        raise WellError(f"{words[0]}: no w or l")
+    if "m" in params or "mult" in params:
+        raise WellError(f"{words[0]}: already multiplied; only Magic's single fingers are merged")
+    return (words[0], *words[1:6], params)
+
+
+FLIP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def merge_devices(netlist_text):
+    """The netlist with parallel fingers merged and dummies left out, and a line that counts them."""
+    lines = netlist_text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise WellError("continued lines are not read; Magic writes none")
+    groups, order, dropped, count = {}, [], 0, 0
+    for number, line in enumerate(lines):
+        found = device(line.split())
+        if found is None:
+            order.append(line)
+            continue
+        count += 1
+        name, drain, gate, source, body, model, params = found
+        if drain == gate == source == body:
+            dropped += 1
+            continue
+        key = (model, gate, body, frozenset((drain, source)), params["w"], params["l"], params.get("nf", "1"))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(found)
+    out = []
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        fingers = groups[item]
+        name, drain, gate, source, body, model, params = fingers[0]
+        sums = Counter()
+        for finger in fingers:
+            flipped = finger[1] != drain
+            for key in FLIP:
+                sums[key] += float(finger[6].get(FLIP[key] if flipped else key, 0))
+        words = [name, drain, gate, source, body, model]
+        words += [f"{key}={value}" for key, value in params.items() if key not in FLIP]
+        words += [f"{key}={sums[key] / len(fingers):.6g}" for key in ("ad", "as", "pd", "ps")]
+        if len(fingers) > 1:
+            words += [f"m={len(fingers)}", f"mult={len(fingers)}"]
+        out.append(" ".join(words))
+    merged = sum(1 for item in order if not isinstance(item, str))
+    note = (f"* {count} transistors: {dropped} with all four terminals on one net left out, the rest merged "
+            f"into {merged} lines of parallel fingers (m and mult)")
+    head = next((k for k, line in enumerate(out) if line.lower().startswith(".subckt")), None)
+    if head is None:
+        raise WellError("the netlist has no subcircuit")
+    return "\n".join(out[:head] + [note] + out[head:]) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
@@ -78,7 +157,7 @@ def main(argv=None):
     try:
         with open(args.netlist) as handle:
             text = handle.read()
-        result = add_wells(text, read_wells(args.wells))
+        result = merge_devices(add_wells(text, read_wells(args.wells)))
     except (OSError, WellError) as error:
         print(f"wells: {error}", file=sys.stderr)
         return 1
