@@ -186,3 +186,50 @@ def test_settled_command_fails_when_its_post_fails(tmp_path, monkeypatch):
     code = settled.main([str(deck), "--folder", str(tmp_path / "run"), "--header", str(header),
                          "--netlist", str(cells), "--post", "exit 3"])
     assert code != 0
+
+
+# cases of a deck that steps a parameter
+
+@pytest.mark.parametrize("word, value", [("0", 0.0), ("5n", 5e-9), ("-15n", -15e-9), ("2.5meg", 2.5e6),
+                                         ("1e-3", 1e-3), ("10m", 1e-2)])
+def test_numbers_read_the_spice_scale(word, value):
+    assert settled.number(word) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["idc", "idc=", "=5n", "idc=5x", "idc=5n,,0", "1dc=0"])
+def test_garbled_cases_fail(text):
+    with pytest.raises(spice.SpiceError):
+        settled.cases(text)
+
+
+def test_cases_sorted_and_distinct():
+    assert settled.cases("idc=0,5n,-5n,0") == ("idc", [-5e-9, 0.0, 5e-9])
+
+
+def test_chosen_nodesets_pick_the_nearest_case():
+    states = [(-5.0, [".nodeset v(a)=1", ".nodeset v(x.b)=4"]), (0.0, [".nodeset v(a)=2", ".nodeset v(x.b)=5"]),
+              (15.0, [".nodeset v(a)=3", ".nodeset v(x.b)=6"])]
+    lines = settled.chosen("d", states)
+    assert lines[0] == ".nodeset v(a)={d < -2.5 ? 1 : d < 7.5 ? 2 : 3}"
+    assert lines[1] == ".nodeset v(x.b)={d < -2.5 ? 4 : d < 7.5 ? 5 : 6}"
+
+
+def test_chosen_nodesets_refuse_cases_with_other_nodes():
+    states = [(0.0, [".nodeset v(a)=1"]), (1.0, [".nodeset v(b)=1"])]
+    with pytest.raises(spice.SpiceError):
+        settled.chosen("d", states)
+
+
+def test_each_case_runs_from_its_own_power_up(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(settled, "CACHE", tmp_path / "cache")
+    deck, header, cells = divider(tmp_path)
+    deck.write_text("divider\n.param rlow=3k\nv1 a 0 1\nr1 a b 1k\nr2 b 0 {rlow}\n"
+                    ".control\nforeach r 1k 3k\nalterparam rlow = $r\nreset\nop\necho \"vb = $&v(b)\"\nend\n.endc\n.end\n")
+    code = settled.main([str(deck), "--folder", str(tmp_path / "run"), "--header", str(header),
+                         "--netlist", str(cells), "--cases", "rlow=1k,3k"])
+    assert code == 0
+    assert len(list((tmp_path / "cache").glob("*.nodeset"))) == 2
+    nodeset = (tmp_path / "run" / "rest.nodeset").read_text()
+    assert ".nodeset v(b)={rlow < 2000 ? 5" in nodeset
+    printed = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert printed == pytest.approx([0.5, 0.75])

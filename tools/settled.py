@@ -13,6 +13,10 @@ the whole filter, whose input sits at 0). The state depends only on that circuit
 cells, so it is kept in build/settled under a key of those, and every later run of the corner reads
 it from there; a lock lets one run compute it while the others wait.
 
+A deck that steps a parameter through cases (alterparam, then reset) names them with --cases, as
+NAME=V1,V2,...: each case gets a power-up of its own, and the .nodeset lines choose between them by
+the parameter's value, which ngspice evaluates again at each reset.
+
 The deck's figures are printed, then those of --post, a command run in the project's root as
 signoff runs a bench's post, which reads the files the deck wrote in $SIGNOFF_DIR.
 """
@@ -35,7 +39,53 @@ POWER_UP_S = 30e-3
 POWER_UP_STEP_S = 20e-6
 
 
-def rest_key(rest, header, netlist):
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(word):
+    """A SPICE number such as 5n, -15n, 0 or 2.5meg; anything else fails."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
+    if not match:
+        raise spice.SpiceError(f"{word!r} is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def cases(text):
+    """NAME=V1,V2,... as the name and its distinct values, sorted; a garbled list fails."""
+    name, sign, values = text.partition("=")
+    if not sign or not re.fullmatch(r"[A-Za-z_]\w*", name) or not values:
+        raise spice.SpiceError(f"--cases {text!r} is not NAME=V1,V2,...")
+    found = sorted({number(value) for value in values.split(",")})
+    return name, found
+
+
+def chosen(name, states):
+    """.nodeset lines that take each node from the state of the case nearest the parameter's value.
+
+    states pairs each case value (sorted) with its .nodeset lines; every case must list the same nodes.
+    """
+    tables = []
+    for _, lines in states:
+        table = {}
+        for line in lines:
+            match = re.fullmatch(r"\.nodeset (v\(.+\))=(\S+)", line)
+            if not match:
+                raise spice.SpiceError(f"a nodeset line is garbled: {line}")
+            table[match.group(1)] = match.group(2)
+        tables.append(table)
+    if any(set(table) != set(tables[0]) for table in tables):
+        raise spice.SpiceError("the cases' power-ups do not hold the same nodes")
+    edges = [(low + high) / 2 for (low, _), (high, _) in zip(states, states[1:])]
+    lines = []
+    for node in tables[0]:
+        expression = tables[-1][node]
+        for edge, table in reversed(list(zip(edges, tables))):
+            expression = f"{name} < {edge:.6g} ? {table[node]} : {expression}"
+        lines.append(f".nodeset {node}={{{expression}}}")
+    return lines
+
+
+def rest_key(rest, header, netlist, setting=""):
     """A key of what the settled state depends on.
 
     That is the rest deck with every file it includes, the corner's header and the cells. A sample's
@@ -52,21 +102,22 @@ def rest_key(rest, header, netlist):
     digest.update(text.encode())
     for name in re.findall(r"^\s*\.include\s+(\S+)\s*$", text, re.M | re.I):
         digest.update(Path(name).read_bytes())
-    digest.update(f"{POWER_UP_S:g} {POWER_UP_STEP_S:g}".encode())
+    digest.update(f"{POWER_UP_S:g} {POWER_UP_STEP_S:g} {setting}".encode())
     return digest.hexdigest()[:20]
 
 
-def settled_state(rest, folder, header, netlist):
-    """.nodeset lines of the rest circuit's powered state with mismatch off, from the cache when it holds them."""
+def settled_state(rest, folder, header, netlist, setting=""):
+    """.nodeset lines of the rest circuit's powered state with mismatch off, from the cache when it
+    holds them. setting is a parameter line, .param NAME=VALUE, for one case of the deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cached = CACHE / f"{rest_key(rest, header, netlist)}.nodeset"
+    cached = CACHE / f"{rest_key(rest, header, netlist, setting)}.nodeset"
     CACHE.mkdir(parents=True, exist_ok=True)
     with open(CACHE / f"{cached.stem}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if cached.is_file():
             return cached.read_text()
-        tail = [*spice.header_params(header), NOMINAL]
+        tail = [*spice.header_params(header), *([setting] if setting else []), NOMINAL]
         lines = spice.power_up(rest, folder, "powerup", header, netlist, until=POWER_UP_S,
                                step=POWER_UP_STEP_S, tail=tail)
         text = "\n".join(lines) + "\n"
@@ -89,6 +140,7 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--rest", help="a deck with the same nodes whose circuit sets the rest state (default: the deck)")
     parser.add_argument("--post", help="a command that reads what the deck wrote and prints more figures")
+    parser.add_argument("--cases", help="NAME=V1,V2,...: the values the deck steps a parameter through")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -98,7 +150,15 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "rest.nodeset").write_text(settled_state(args.rest or args.deck, folder, args.header, args.netlist))
+        rest = args.rest or args.deck
+        if args.cases:
+            name, values = cases(args.cases)
+            states = [(value, settled_state(rest, folder, args.header, args.netlist, f".param {name}={value:.9g}")
+                       .splitlines()) for value in values]
+            text = "\n".join(chosen(name, states)) + "\n"
+        else:
+            text = settled_state(rest, folder, args.header, args.netlist)
+        (folder / "rest.nodeset").write_text(text)
         # the deck itself, with this run's mismatch and the row's parameters over the deck's defaults
         tail = [*spice.header_params(args.header), ".include rest.nodeset"]
         output = spice.run(args.deck, folder, "run", args.header, args.netlist, tail=tail)
