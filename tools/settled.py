@@ -4,8 +4,9 @@ The drawn filter has more than one operating point. Newton misses it at most cor
 mismatch, and ngspice's fallback, a transient from wherever the failed stepping left the nodes, can
 end in another state: at tt the step bench read a step gain of -1264 that way. So a deck starts from
 the state its rest circuit reaches in a real power-up. Every node starts at 0 V with the supplies on,
-mismatch off, and the transient runs 30 ms, six times the slowest settling the startup bench reads;
-its last point becomes the deck's .nodeset lines. Newton then converges from there in a few
+mismatch off, and the transient runs 30 ms, six times the slowest settling the startup bench reads,
+in steps of at most 100 us (20 us moved no node of the splitter step bench by 1 uV at slow); its
+last point becomes the deck's .nodeset lines. Newton then converges from there in a few
 iterations, under mismatch too, and the deck's own fallback stays for a point it still misses.
 
 The rest circuit is the deck's own, or --rest names another deck with the same nodes (the ac deck for
@@ -36,7 +37,7 @@ import spice  # noqa: E402
 NOMINAL = ".param MC_MM_SWITCH=0"
 CACHE = Path("build/settled")
 POWER_UP_S = 30e-3
-POWER_UP_STEP_S = 20e-6
+POWER_UP_STEP_S = 100e-6
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
