@@ -3,7 +3,9 @@ pohsi corner frequency against supply
 .include ip/pohsi.sp
 
 * sources
-vdd vdd 0 {vdd}
+* the supply is a parameter, so that each level gets its own settled state (tools/settled.py --cases)
+.param vsupply={vdd}
+vdd vdd 0 {vsupply}
 ibias 0 ibias dc 0.5n
 ribias ibias 0 1T
 cibias ibias 0 1p
@@ -28,7 +30,8 @@ save v(read)
 optran 1 1 1 100u 100m 0
 
 * low supply
-alter vdd dc=1.62
+alterparam vsupply = 1.62
+reset
 ac dec 50 1 10k
 meas ac gain_low find vdb(read) at=10
 let edge = gain_low - 3
@@ -37,7 +40,8 @@ meas ac f3db_low when vdb(read)=edge fall=1
 set low = $&f3db_low
 
 * high supply
-alter vdd dc=1.98
+alterparam vsupply = 1.98
+reset
 ac dec 50 1 10k
 meas ac gain_high find vdb(read) at=10
 let edge = gain_high - 3

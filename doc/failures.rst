@@ -272,39 +272,42 @@ Ramped fallback read the noise 10% high
    the power-up had not reached its final state at 20 ms, although the 5% bands of the startup bench
    are met by 4.4 ms. Fix: none, the noise bench keeps the 100 ms fallback.
 
+Transient fallback ended in a latched state
+   With the fingers merged (next entry), Newton missed the step bench's operating point at tt, and
+   the 100 ms fallback read a step gain of -212 (0.997 before). The unmerged netlist did the same
+   when only gmin and source stepping were skipped (-1264 with ``optran 1 0 0``), and the merged one
+   read right with the fallback from zero in 100 us steps but not in 200 us steps. Cause: ngspice's
+   transient operating point starts from whatever the failed stepping left in the nodes, with every
+   source on at once, and the drawn filter can end in more than one state. The locked corners had
+   passed because Newton happened to converge there. Fix: the benches that take an operating point
+   of the drawn integrator start from a real power-up (``tools/settled.py``), 30 ms from 0 V with
+   the supplies on and mismatch off, whose last point becomes .nodeset lines. The state is kept per
+   corner and shared by the whole-filter benches through the ac deck's circuit, and a deck that
+   steps a parameter gets one power-up for each case. At tt and slow every figure reads as before
+   (f3db 149.74 Hz, THD 0.27493%, step gain 0.99736 and tails 17.889% at tt) and no deck ran the
+   fallback, where the tails bench at slow had run it six times and settled three cases for 10 ms.
+
+Each finger of the drawn integrator was a device of its own
+   Magic writes every finger as a transistor, and each of the kit's transistors carries three
+   internal body nodes (rbodymod = 1), so the filter's three integrators gave it 3441 equations.
+   Fix: ``tools/wells.py`` merges the fingers that share all four nets, W, L and NF into one line
+   with m and mult (mult scales the kit's mismatch draw to that of the fingers' mean), and leaves
+   out the 14 dummies whose terminals sit on one net. The filter has 1356 equations, a thd run at tt
+   takes 11.8 s of CPU against 26.5 s, and the figures at tt and slow read the same to four
+   digits. The supply bench, whose ``alter`` of the supply still ran the fallback, read -0.0359%
+   against -0.0369%; it now steps the supply as a parameter with a power-up for each level, and
+   reads -0.0369% again.
+
 CI over its time
-   CI took 27 minutes and about 170 CPU-minutes at the release. At commit 98b796c, with the ac
-   bench's nodesets in, ``signoff run`` used 5,940 CPU seconds on ``signoff/pohsi.toml``, 7,351 on
-   ``signoff/pohsi_crossings.toml`` and 609 on ``signoff/pohsi_integrator.toml`` (two jobs each).
-   Cause: the block rows run at every corner of both whole-filter configurations, so splitter_step
-   runs at 11 corners (about 4,100 s), integrator_tails at 14 (about 2,500 s, most of it the 10 ms
-   reruns at hot corners), thd at 22 runs, and the model bench at 4, about 365 s each of which some
-   140 s is the fit. Fix so far: thd and function read the same figures from 100 ms and 30 ms
-   shorter runs, splitter_step takes each level from its own operating point, the fallback runs
-   in 100 us steps (the noise at tt, 1.62 V, 0 C read 1.7563 pA in 74 s against 1.7561 pA in 204
-   s), and no deck takes an operating point twice. A clean-clone ``.ci/run`` of 2b1ffdc then took
-   65 minutes and 200 CPU-minutes on a machine loaded by other jobs, still over the aim.
-   Later three transients were trimmed where no window is read. splitter_step starts each case
-   at its operating point with no lead-in (0.5 ms before), thd reads its ten periods from 20 ms
-   instead of 50 ms, and junctions allows steps of up to 200 us, because it reads only the last
-   point of each run. At that step the trapezoidal rule leaves the 100 ns output pole ringing by
-   about 0.03 pA from point to point, so the output current is read as the mean of the last two
-   points (-0.0058494 nA at rest at tt, against -0.0058497 nA with 50 us). The overshoots moved
-   by less than 0.0001 points at tt, fast and sf_low_cold, THD and residue by less than 0.00001
-   points at tt, slow and sf_low_cold, and the junction voltages by less than 10 uV at tt,
-   tt_high_hot and sf_low_cold. At large m the 20 ms start reads 0.7521% at m = 1000 at tt and
-   1.2580% at m = 500 at slow, against 0.7525% and 1.2576% with the 50 ms start. With the old and new bench run side by side, splitter_step took
-   133 s against 149 s of CPU at sf_low_cold, thd 88 s against 107 s at tt (both modulation
-   indices), and junctions 40 s against 60 s at tt_high_hot and 37 s against 65 s at sf_low_cold.
-   One power-up shared by the three junction cases, paused with ngspice's ``stop`` and ``resume``,
-   read the rest current 1.7 pA away even with 50 us steps and was dropped.
-   The model bench now starts each block deck from a 10 ms power-up's state (2.5 against 3.4 minutes
-   at tt), the ac bench's samples share their corner's nominal operating point through build/settled
-   (about 10 s less each), and the tails bench's 100 ms fallback makes its 10 ms reruns rare (1.5
-   against 6 minutes at tt, 1.98 V, 70 C). The dividers then grew to 30/3 and 37.5/3, which adds
-   fingers to every simulation of the drawn integrator. The clean-clone ``.ci/run`` of 8a12879 took
-   44 minutes and 197 CPU-minutes, with a crossing run of three simulations on the same machine, so
-   CI is still over its aim of 60 CPU-minutes.
+   CI took 27 minutes and about 170 CPU-minutes at the release, against an aim of 20 minutes and 60
+   CPU-minutes, and 44 minutes and 197 CPU-minutes after the second divider sizing. Cause: most
+   operating points of the drawn filter missed Newton and ran the 100 ms fallback, every finger of
+   the drawn integrator was simulated as a transistor with three body nodes, and the block rows run
+   at 11 corners. Fix: the two entries above (power-ups as nodesets, merged fingers), the model's
+   tones integrated by LSODA with the m = 10 and 30 tones shared with the dynamic range, and shorter
+   transients where no window is read. The clean-clone ``.ci/run`` of the main branch now takes about
+   9 minutes and 48 CPU-minutes on this 8-core machine (README). The steps and their figures are in
+   ``doc/attempts/ci_time.rst``.
 
 Overshoot read from noise
    Small probe steps (0.2 nA on VREF, a 5% Io step on pair B) moved the observed node by less than

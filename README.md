@@ -127,11 +127,11 @@ they stand in `signoff/pending`, which `make check` prints at the end.
 | `layout/` | the drawn integrator's klayout.db script (`make layout`) and its picture (`make layout-png`, `doc/pohsi_integrator.png`) |
 | `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
 | `tools/junctions.py` | largest forward bias of any MOS source or drain junction, from the junction bench's operating points |
-| `tools/wells.py` | adds each n-well's edge capacitance to Magic's netlist of the drawn integrator (`make extracted`) |
+| `tools/wells.py` | adds each n-well's edge capacitance to Magic's netlist of the drawn integrator and merges its parallel fingers (`make extracted`) |
 | `model/` | the Python model (`pohsi_model.py`), its command bench (`bench.py`, bench `model`) and the block decks it runs (`decks/`) |
 | `tools/datasheet.py` | the datasheet's plots (`make datasheet`, `doc/plots/`) |
 | `tools/crossings.py`, `tools/mismatch.py` | the crossing table and the mismatch record |
-| `tools/spice.py`, `tools/settled.py` | ngspice runs for the command benches: the ac bench started from its corner's nominal operating point, the model's block decks from a power-up's state |
+| `tools/spice.py`, `tools/settled.py` | ngspice runs for the command benches: every bench that takes an operating point of the drawn integrator starts from its rest circuit's power-up at the corner, the model's block decks from their own |
 | `tools/offset.py` | the output offset record (`make offset`) |
 | `tests/` | tests of the measurements and scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, design review table, design failures, the crossing table and the drawn integrator's picture |
