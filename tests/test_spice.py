@@ -233,3 +233,12 @@ def test_each_case_runs_from_its_own_power_up(tmp_path, monkeypatch, capsys):
     assert ".nodeset v(b)={rlow < 2000 ? 5" in nodeset
     printed = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
     assert printed == pytest.approx([0.5, 0.75])
+
+
+@pytest.mark.parametrize("until", ["0", "-10m", "ten"])
+def test_settled_command_refuses_a_power_up_that_is_not_a_positive_time(tmp_path, monkeypatch, until):
+    monkeypatch.setattr(settled, "CACHE", tmp_path / "cache")
+    deck, header, cells = divider(tmp_path)
+    code = settled.main([str(deck), "--folder", str(tmp_path / "run"), "--header", str(header),
+                         "--netlist", str(cells), f"--until={until}"])
+    assert code != 0

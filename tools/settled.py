@@ -6,7 +6,9 @@ end in another state: at tt the step bench read a step gain of -1264 that way. S
 the state its rest circuit reaches in a real power-up. Every node starts at 0 V with the supplies on,
 mismatch off, and the transient runs 30 ms, six times the slowest settling the startup bench reads,
 in steps of at most 100 us (20 us moved no node of the splitter step bench by 1 uV at slow); its
-last point becomes the deck's .nodeset lines. Newton then converges from there in a few
+last point becomes the deck's .nodeset lines. A block deck may ask for a shorter power-up with
+--until: the nodesets need only lie nearer the powered state than any other, since Newton then
+converges to the state itself. Newton then converges from there in a few
 iterations, under mismatch too, and the deck's own fallback stays for a point it still misses.
 
 The rest circuit is the deck's own, or --rest names another deck with the same nodes (the ac deck for
@@ -86,7 +88,7 @@ def chosen(name, states):
     return lines
 
 
-def rest_key(rest, header, netlist, setting=""):
+def rest_key(rest, header, netlist, setting="", until=POWER_UP_S):
     """A key of what the settled state depends on.
 
     That is the rest deck with every file it includes, the corner's header and the cells. A sample's
@@ -103,23 +105,24 @@ def rest_key(rest, header, netlist, setting=""):
     digest.update(text.encode())
     for name in re.findall(r"^\s*\.include\s+(\S+)\s*$", text, re.M | re.I):
         digest.update(Path(name).read_bytes())
-    digest.update(f"{POWER_UP_S:g} {POWER_UP_STEP_S:g} {setting}".encode())
+    digest.update(f"{until:g} {POWER_UP_STEP_S:g} {setting}".encode())
     return digest.hexdigest()[:20]
 
 
-def settled_state(rest, folder, header, netlist, setting=""):
+def settled_state(rest, folder, header, netlist, setting="", until=POWER_UP_S):
     """.nodeset lines of the rest circuit's powered state with mismatch off, from the cache when it
-    holds them. setting is a parameter line, .param NAME=VALUE, for one case of the deck."""
+    holds them. setting is a parameter line, .param NAME=VALUE, for one case of the deck, and until
+    the length of the power-up in seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cached = CACHE / f"{rest_key(rest, header, netlist, setting)}.nodeset"
+    cached = CACHE / f"{rest_key(rest, header, netlist, setting, until)}.nodeset"
     CACHE.mkdir(parents=True, exist_ok=True)
     with open(CACHE / f"{cached.stem}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if cached.is_file():
             return cached.read_text()
         tail = [*spice.header_params(header), *([setting] if setting else []), NOMINAL]
-        lines = spice.power_up(rest, folder, "powerup", header, netlist, until=POWER_UP_S,
+        lines = spice.power_up(rest, folder, "powerup", header, netlist, until=until,
                                step=POWER_UP_STEP_S, tail=tail)
         text = "\n".join(lines) + "\n"
         partial = CACHE / f"{cached.name}.{os.getpid()}"
@@ -142,6 +145,7 @@ def main(argv=None):
     parser.add_argument("--rest", help="a deck with the same nodes whose circuit sets the rest state (default: the deck)")
     parser.add_argument("--post", help="a command that reads what the deck wrote and prints more figures")
     parser.add_argument("--cases", help="NAME=V1,V2,...: the values the deck steps a parameter through")
+    parser.add_argument("--until", default="30m", help="length of the power-up, 30m unless given")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -152,13 +156,16 @@ def main(argv=None):
     try:
         folder.mkdir(parents=True, exist_ok=True)
         rest = args.rest or args.deck
+        until = number(args.until)
+        if not until > 0:
+            raise spice.SpiceError(f"--until {args.until} is not a positive time")
         if args.cases:
             name, values = cases(args.cases)
-            states = [(value, settled_state(rest, folder, args.header, args.netlist, f".param {name}={value:.9g}")
-                       .splitlines()) for value in values]
+            states = [(value, settled_state(rest, folder, args.header, args.netlist, f".param {name}={value:.9g}",
+                                            until).splitlines()) for value in values]
             text = "\n".join(chosen(name, states)) + "\n"
         else:
-            text = settled_state(rest, folder, args.header, args.netlist)
+            text = settled_state(rest, folder, args.header, args.netlist, until=until)
         (folder / "rest.nodeset").write_text(text)
         # the deck itself, with this run's mismatch and the row's parameters over the deck's defaults
         tail = [*spice.header_params(args.header), ".include rest.nodeset"]
