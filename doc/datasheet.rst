@@ -99,10 +99,12 @@ bias block, splitter and output stage (with junction areas and estimated wire lo
 drawn integrator's extracted netlist (Magic's, with each n-well's edge capacitance) in all three
 places.
 
-Runs: (1) ``signoff run signoff/pohsi.toml`` in the clean-clone CI run of commit 8a12879, which
-ends SIGNOFF PASS. (2) ``make crossings`` at commit 66fc27d (``doc/crossings.md``) for the crossed
+Runs: (1) ``signoff run signoff/pohsi.toml`` in the clean-clone CI run of commit bcc860f, which
+ends SIGNOFF PASS (the run of 8a12879, before the benches started from power-ups and the drawn
+integrator's fingers were merged, read the same to the digits shown but for one more mismatch
+sample at 70 C). (2) ``make crossings`` at commit 66fc27d (``doc/crossings.md``) for the crossed
 corners, whose netlists and benches are those of 8a12879, and ``signoff run
-signoff/pohsi_crossings.toml`` in the same CI run for the noise at tt, 1.62 V, 0 C. (3) ``make
+signoff/pohsi_crossings.toml`` in the CI run of (1) for the noise at tt, 1.62 V, 0 C. (3) ``make
 datasheet`` at commit 66fc27d for m = 100 and 300 at tt, and ``signoff sim signoff/pohsi.toml thd
 --at mi=M --samples 0`` on the same tree for m = 1000 at tt and m = 500 at slow. (4) the model
 bench in run (1), which makes its own block runs and whole-filter .ac at each corner. (5) ``make
@@ -194,7 +196,7 @@ offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench a
      -
      - 40 of 40
      -
-     - 39 of 40 (ss, 1.62 V, 70 C)
+     - 40 of 40 (ss, 1.62 V, 70 C)
      - transistors (1)
    * - Output offset at rest, mean / sigma over mismatch (nA)
      -

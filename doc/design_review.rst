@@ -278,14 +278,16 @@ otherwise.
    * - CI took 27 min and about 170 CPU-minutes, most of it in the ac bench's mismatch samples,
        each of which missed Newton and ran the 100 ms fallback
      - moderate
-     - The ac bench (``tools/settled.py``) first takes its corner's operating point with mismatch
-       off and starts Newton from it through ``.nodeset``, which converges in every sample seen
-       (about 3 s against about 170 s). The thd and function transients are 100 ms shorter, with
-       the same windows
+     - Every bench that takes an operating point of the drawn integrator starts Newton from the
+       last point of a power-up of its rest circuit (``tools/settled.py``, one power-up for each
+       case of a deck that steps a parameter), kept per corner, so no deck runs the fallback. The
+       integrator's parallel fingers are merged into m and mult lines (3441 equations of the whole
+       filter down to 1356). The thd and function transients are 100 ms shorter, with the same
+       windows, and the model integrates its tones by LSODA
      - CI time in the README
-     - not met: the clean-clone ``.ci/run`` of commit 8a12879 took 44 min and 197 CPU-minutes
-       (a crossing run of three simulations shared the machine). The block rows at eleven corners
-       and the model bench at three take most of it (design failures, "CI over its time")
+     - met: the clean-clone ``.ci/run`` of commit bcc860f took 8.1 min and 46 CPU-minutes on an
+       8-core machine with nothing else running (about 23 min on 2 cores), against 44 min and 197
+       CPU-minutes at 8a12879; every figure read as before (design failures, "CI over its time")
    * - At ss, 1.62 V, 70 C (a legal corner) 31 of 200 samples missed 110 Hz (84.5%), and tt sat at
        145.8 Hz
      - serious
@@ -297,8 +299,8 @@ otherwise.
      - ``make mismatch`` (200 samples at slow and at slow with 70 C); row mismatch_slow_hot
        (40 samples, at least 95%) in ``signoff/pohsi.toml``
      - f3db 149.74 Hz at tt. 200 of 200 samples at slow (sigma 3.95%) and 196 of 200 at slow
-       with 70 C (98%, sigma 3.46%, lowest 104.5 Hz), commit dc4135d (mismatch note). Row mismatch_slow_hot reads 0.975 (39 of 40) in the clean-clone CI run of
-       commit 8a12879
+       with 70 C (98%, sigma 3.46%, lowest 104.5 Hz), commit dc4135d (mismatch note). Row mismatch_slow_hot reads 1.0 (40 of 40) in the clean-clone CI run of
+       commit bcc860f, 0.975 at 8a12879 before the fingers were merged
    * - The drawn loops were not in common centroid, so a gradient along the row of wells unbalanced
        U against L and the dividers against B
      - moderate

@@ -305,8 +305,8 @@ CI over its time
    the drawn integrator was simulated as a transistor with three body nodes, and the block rows run
    at 11 corners. Fix: the two entries above (power-ups as nodesets, merged fingers), the model's
    tones integrated by LSODA with the m = 10 and 30 tones shared with the dynamic range, and shorter
-   transients where no window is read. The clean-clone ``.ci/run`` of the main branch now takes about
-   9 minutes and 48 CPU-minutes on this 8-core machine (README). The steps and their figures are in
+   transients where no window is read. The clean-clone ``.ci/run`` of commit bcc860f took 8.1
+   minutes and 46 CPU-minutes on this 8-core machine (README). The steps and their figures are in
    ``doc/attempts/ci_time.rst``.
 
 Overshoot read from noise

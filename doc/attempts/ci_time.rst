@@ -53,3 +53,9 @@ model agreement at slow (0.435 against 0.442%), the supply shift (a fallback, si
 mismatch row (40 of 40 samples against 39 of 40: with the fingers merged each group draws once).
 The largest costs left are splitter_step (544 s over its 11 corners), thd (417 s over 22 runs), the
 model bench (240 s over 3) and integrator_tails (348 s over 14).
+
+The block benches then power up for 10 ms instead of 30 ms. Over the 11 corners of both
+configurations integrator_tails, integrator_headroom, splitter_step and the X-node margin read the
+same to five digits, with no fallback (``signoff sim`` of each bench at each corner). The clean-clone
+``.ci/run`` of commit bcc860f took 489 s of wall time and 2,759 CPU seconds (46 CPU-minutes), which
+on a 2-core machine comes to about 23 minutes.

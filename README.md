@@ -33,7 +33,8 @@ of 29.52 um square, 17.4 pF at typical) and the coefficients come from Io1 : Io2
 ## Results
 
 Every figure below is from `signoff run signoff/pohsi.toml` in the clean-clone CI run of commit
-8a12879, which ends SIGNOFF PASS. The integrator is drawn and simulated in all three places from its
+bcc860f, which ends SIGNOFF PASS (the run of 8a12879, before the benches started from power-ups and
+the integrator's fingers were merged, read the same to the digits shown). The integrator is drawn and simulated in all three places from its
 own extracted netlist (Magic's, with each n-well's edge capacitance added); the bias block, splitter
 and output stage are schematics with junction areas and estimated wire loads. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
@@ -60,8 +61,9 @@ laws, so the dynamic range is quoted there as a lower bound. The datasheet (`doc
 has every figure with its run, the plots and what was not run.
 
 The locked processes at their other ends give 119.1 Hz (slow at 70 C) and 183.9 and 156.0 Hz (fast
-at 1.62 V, 0 and 70 C), and 39 of the first 40 mismatch samples at slow with 70 C meet gain and
-corner (row mismatch_slow_hot, at least 95%). Over 200 samples the f3db sigma is 3.95% at slow and
+at 1.62 V, 0 and 70 C), and all of the first 40 mismatch samples at slow with 70 C meet gain and
+corner (row mismatch_slow_hot, at least 95%; 39 of 40 before the fingers were merged, since each
+matched group now draws once, at the spread of its fingers' mean). Over 200 samples the f3db sigma is 3.95% at slow and
 3.46% at slow with 70 C, where 196 meet (`doc/mismatch.rst`). The crossed corners are in `doc/crossings.md`. The project's own rows
 (headroom, junctions, reference current, supply sensitivity, VREF, the splitter's copy error, the
 local loops' overshoot and ringing) are in `signoff/pohsi.toml`, `signoff/pohsi_crossings.toml` and
@@ -105,11 +107,11 @@ Other jobs, outside CI:
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. On a clean
-clone of commit 8a12879 it took 44 minutes of wall time and 197 CPU-minutes (user time) on this
-8-core machine, which a crossing run of three simulations shared, so it is still over the 20 minutes
-and 60 CPU-minutes that CI aims at. On a 2-core machine that is about 100 minutes. Most of it is the
-block rows at every corner of both whole-filter configurations (splitter_step, integrator_tails,
-thd and step at 11 corners) and the model bench at three (doc/failures.rst, "CI over its time").
+clone of commit bcc860f with an empty HOME it took 8.1 minutes of wall time and 46 CPU-minutes (user
+time) on this 8-core machine with nothing else running, inside the 20 minutes and 60 CPU-minutes that
+CI aims at. A 2-core machine needs about 23 minutes for the same work. Most of it is the block rows
+at every corner of both whole-filter configurations (splitter_step, thd, integrator_tails and step at
+11 corners) and the model bench at three (`doc/attempts/ci_time.rst`).
 signoff's last line is its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
 `signoff/pohsi.toml` and `signoff/pohsi_integrator.toml`. On `signoff/pohsi_crossings.toml` it ends
 SIGNOFF OPEN, because two project rows stay unmet at sf, 1.62 V, 0 C (x_node_margin, -0.034 V, and
