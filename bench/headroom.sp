@@ -14,8 +14,16 @@ ibias 0 nb dc {i0}
 ribias nb 0 1T
 cibias nb 0 1p
 
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
 * the real bias block gives VREF
-xbias vdd 0 nb vref pb io1 io2 io3 pohsi_bias
+xbias vdd 0 nb vref pb io1 io2 io3 en bw pohsi_bias
 cvref vref 0 1p
 * the integrators' IO nodes sit at VREF plus 0 to 0.2 V, lowest at rest
 vio1 io1 vref 0

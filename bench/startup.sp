@@ -14,8 +14,16 @@ iin 0 in dc 0
 rin in 0 1T
 cin in 0 1p
 
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
 * device under test
-xdut vdd 0 ibias in out pohsi
+xdut vdd 0 ibias in out en bw pohsi
 
 * load, output current read as 1 V per nA
 cload out 0 1p

@@ -1,8 +1,8 @@
 * pohsi: third-order Sinh Bessel low-pass, 150 Hz
-.subckt pohsi VDD VSS IBIAS IN OUT
+.subckt pohsi VDD VSS IBIAS IN OUT EN BW
 
 * bias and reference, NB is the I0 diode node
-xbias VDD VSS IBIAS vref pb io1 io2 io3 pohsi_bias
+xbias VDD VSS IBIAS vref pb io1 io2 io3 EN BW pohsi_bias
 
 * input splitter into integrator 1
 xsplit VDD VSS vref pb IBIAS IN n1u n1l pohsi_splitter
@@ -37,4 +37,6 @@ cw_yu yu VSS 10f
 cw_yl yl VSS 10f
 cw_in IN VSS 10f
 cw_out OUT VSS 10f
+cw_en EN VSS 10f
+cw_bw BW VSS 10f
 .ends pohsi

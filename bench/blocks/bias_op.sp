@@ -7,8 +7,16 @@ I0 0 nb 500p
 RNB nb 0 1T
 CNB nb 0 1p
 
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
 * device under test
-XDUT vdd 0 nb vref pb io1 io2 io3 pohsi_bias
+XDUT vdd 0 nb vref pb io1 io2 io3 en bw pohsi_bias
 
 * loads
 * integrator IO nodes sit 0 to 0.2 V above VREF

@@ -17,8 +17,16 @@ ILOAD 0 vref PWL(0 0 2m 0 2.01m 2n 6m 2n 6.02m -2n 10m -2n 10.01m 0
 + 24m 0 24.01m 10n 24.5m 10n 24.51m 11n 25m 11n 25.01m 0
 + 27m 0 27.01m -10n 27.5m -10n 27.51m -9n 28m -9n 28.01m 0)
 
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
 * device under test
-XDUT vdd 0 nb vref pb io1 io2 io3 pohsi_bias
+XDUT vdd 0 nb vref pb io1 io2 io3 en bw pohsi_bias
 
 * loads
 * integrator capacitors return to VREF; their top plates carry a little gate load

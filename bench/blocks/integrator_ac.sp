@@ -8,7 +8,15 @@ vsup1 vdd vdd1 0
 ibias vdd nb 0.5n
 rbias vdd nb 1T
 cbias vdd nb 1p
-xbias vdd 0 nb vref pb io2 iosink1 io3 pohsi_bias
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
+xbias vdd 0 nb vref pb io2 iosink1 io3 en bw pohsi_bias
 vio3 vdd io3 0
 vio1 io1 iosink1 0
 

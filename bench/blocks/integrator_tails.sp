@@ -18,7 +18,15 @@ vdd vdd 0 {vdd}
 ibias vdd nb 0.5n
 rbias vdd nb 1T
 cbias vdd nb 1p
-xbias vdd 0 nb vrefbias pb io2 io1 io3 pohsi_bias
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
+xbias vdd 0 nb vrefbias pb io2 io1 io3 en bw pohsi_bias
 vio3 vdd io3 0
 vrefstep refstep 0 pwl(0 0 {settle+100u} 0 {settle+110u} 2m)
 bref vref 0 v=v(vrefbias)+v(refstep)

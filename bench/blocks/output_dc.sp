@@ -34,7 +34,15 @@ CL il 0 10f
 
 * bias block on its own supply, so VDD carries the output stage alone
 VDDB vdd_bias 0 {vdd}
-XBIAS vdd_bias 0 nb vref pb io1 io2 io3 pohsi_bias
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
+XBIAS vdd_bias 0 nb vref pb io1 io2 io3 en bw pohsi_bias
 VIO1 io1 0 {vdd-1}
 VIO2 io2 0 {vdd-1}
 VIO3 io3 0 {vdd-1}

@@ -14,7 +14,15 @@ vdd VDD 0 {vdd}
 ibias 0 nb dc {i0}
 rbias nb 0 1T
 cbias nb 0 1p
-xbias VDD 0 nb vref pb io1 io2 io3 pohsi_bias
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
+xbias VDD 0 nb vref pb io1 io2 io3 en bw pohsi_bias
 vio3 VDD io3 0
 
 * input source, 1 TOhm || 1 pF, at idc from the operating point on, then a 5% step with 10 us edges

@@ -7,11 +7,19 @@ vdd vdd 0 {vdd}
 ibias 0 nb dc 0.5n
 rbias nb 0 1T
 cbias nb 0 1p
-xbias vdd 0 nb vref pb io1 io2 io3 pohsi_bias
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
+xbias vdd 0 nb vref pb io1 io2 io3 en bw pohsi_bias
 ibiasn 0 nbn dc 0.5n
 rbiasn nbn 0 1T
 cbiasn nbn 0 1p
-xbiasn vdd 0 nbn vrefn pbn ion1 ion2 ion3 pohsi_bias
+xbiasn vdd 0 nbn vrefn pbn ion1 ion2 ion3 en bw pohsi_bias
 
 * temperature probe
 btemp temp 0 v=temper

@@ -7,7 +7,15 @@ vdd vdd 0 {vdd}
 ibias 0 nb dc 0.5n
 rbias nb 0 1T
 cbias nb 0 1p
-xbias vdd 0 nb vref pb io1 io2 io3 pohsi_bias
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+.param en=1
+.param bw=0
+ven en_src 0 {en*vdd}
+ren en_src en 1k
+vbw bw_src 0 {bw*vdd}
+rbw bw_src bw 1k
+
+xbias vdd 0 nb vref pb io1 io2 io3 en bw pohsi_bias
 vio1 vdd io1 0
 vio2 vdd io2 0
 vio3 vdd io3 0
