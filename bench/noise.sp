@@ -44,5 +44,10 @@ let in_pa = inoise_total * 1e12
 let out_pa = onoise_total * 1e3
 echo "in_rms_pa = $&in_pa"
 echo "out_rms_pa = $&out_pa"
+* the 40 Hz band's own noise, 1 to 40 Hz
+noise v(read) iin dec 20 1 40
+setplot noise4
+let in40_pa = inoise_total * 1e12
+echo "in_rms_40_pa = $&in40_pa"
 .endc
 .end

@@ -14,12 +14,13 @@ iin 0 in dc 0
 rin in 0 1T
 cin in 0 1p
 
-* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind 1 kOhm
+* mode inputs: EN high (on) and BW low (150 Hz) unless a row sets them, each from a source behind
+* 1 kOhm that ramps with the supply
 .param en=1
 .param bw=0
-ven en_src 0 {en*vdd}
+ven en_src 0 pwl(0 0 100u {en*vdd})
 ren en_src en 1k
-vbw bw_src 0 {bw*vdd}
+vbw bw_src 0 pwl(0 0 100u {bw*vdd})
 rbw bw_src bw 1k
 
 * device under test

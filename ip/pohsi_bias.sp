@@ -82,7 +82,8 @@ XIOC3 IO3 NBC io3_low VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.5
 * the capacitors charged. XK2 pushes NB up until the PB line is live, then XK1 lifts its gate to VDD
 * and both carry no current.
 XK1 kick PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ PMOS unit, idle once kick reaches VDD
-XK2 NB kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak injector, long and narrow to limit the kick
+XK2 NB kick ksrc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak injector, long and narrow to limit the kick
+XKS ksrc enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ opens the injector while EN is low, when the kick node is held at VSS
 XKC kick VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds kick low through the supply ramp
 
 * band timer
@@ -90,8 +91,8 @@ XKC kick VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds kick low through the 
 * the inverter's threshold, about 10 ms on, because the 40 Hz band would settle four times slower.
 XTI timer PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ about I0/8 from the PB line
 XTC timer VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, starts empty like the kick
-XTN early timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak inverter: the timer crosses its
-XTP early timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ threshold slowly, so long devices limit the shoot-through
+XTN early timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ weak inverter: the timer crosses its
+XTP early timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ threshold slowly, so long devices limit the shoot-through
 
 * mode inputs, one inverter each
 XENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ enb high when EN is low
@@ -145,6 +146,7 @@ C_sink_diode sink_diode VSS 5f
 C_source_node source_node VSS 5f
 C_NBC NBC VSS 5f
 C_kick kick VSS 5f
+C_ksrc ksrc VSS 5f
 C_io1_low io1_low VSS 5f
 C_io2_low io2_low VSS 5f
 C_io3_low io3_low VSS 5f

@@ -49,9 +49,12 @@ def simulate(name, folder, header, netlist):
             if "Transient op started" in output:
                 raise BenchError("filter: Newton missed the settled state, and the fallback may end elsewhere")
             return output
-        start = spice.power_up(DECKS[name], folder, "powerup", header, netlist)
+        # the row's parameters (BW for the 40 Hz band) over the deck's own defaults
+        params = spice.header_params(header)
+        start = spice.power_up(DECKS[name], folder, "powerup", header, netlist, tail=params)
         (folder / "powerup.nodeset").write_text("\n".join(start) + "\n")
-        output = spice.run(DECKS[name], folder, name, header, netlist, extra=[".include powerup.nodeset"])
+        output = spice.run(DECKS[name], folder, name, header, netlist, extra=[".include powerup.nodeset"],
+                           tail=params)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     if "Transient op started" in output:

@@ -270,3 +270,76 @@ def test_step_command_prints_gain(tmp_path):
                     "--large-edge", "25e-3", "--large-stop", "40e-3"])
     figures = dict(line.split(" = ") for line in out.strip().splitlines())
     assert float(figures["step_gain"]) == pytest.approx(2.0, rel=1e-3)
+
+
+# settling from an EN edge
+
+def test_startup_from_an_edge_counts_from_it(tmp_path):
+    # held at 0.6 until an edge at 10 ms, then it falls away and climbs back with 3 ms
+    time = np.linspace(0, 0.04, 40001)
+    trace = np.where(time < 0.01, 0.6, 0.6 * (1 - np.exp(-(time - 0.01) / 3e-3)))
+    wave = write(tmp_path, ["time", "a", "supply"], [time, trace, np.full_like(time, -40e-9)])
+    bands = tmp_path / "bands.txt"
+    bands.write_text("a 0.003\n")
+    argv = ["startup", wave, "--bands", str(bands), "--final", "0.035", "0.04", "--supply", "supply",
+            "--least-supply", "5e-9", "--vdd", "1.8", "--i0", "0.5e-9", "--from", "0.01"]
+    figures = dict(line.split(" = ") for line in run_main(argv).strip().splitlines())
+    assert float(figures["settle_ms"]) == pytest.approx(-3 * math.log(0.003 / 0.6), rel=0.01)
+
+
+def test_startup_from_past_the_run_fails(tmp_path, capsys):
+    time = np.linspace(0, 0.03, 3001)
+    wave = write(tmp_path, ["time", "a", "supply"], [time, np.ones_like(time), np.full_like(time, -40e-9)])
+    bands = tmp_path / "bands.txt"
+    bands.write_text("a 0.003\n")
+    argv = ["startup", wave, "--bands", str(bands), "--final", "0.025", "0.03", "--supply", "supply",
+            "--least-supply", "5e-9", "--vdd", "1.8", "--i0", "0.5e-9", "--from", "0.05"]
+    assert measure.main(argv) != 0
+
+
+# output after a BW toggle
+
+def toggle_wave(first, second):
+    """Rest at 0.2 with a glitch of height h and decay tau at 10 and 50 ms, each (h, tau)."""
+    time = np.linspace(0, 0.09, 90001)
+    value = np.full_like(time, 0.2)
+    for edge, (height, tau) in ((0.01, first), (0.05, second)):
+        after = time >= edge
+        value[after] += height * np.exp(-(time[after] - edge) / tau)
+    return time, value
+
+
+def test_toggle_known_answer():
+    time, value = toggle_wave((0.04, 2e-3), (-0.01, 1e-3))
+    moved, settled = measure.toggle_response(time, value, [0.01, 0.05], 0.04, 0.0025)
+    assert moved == pytest.approx(0.04, rel=1e-3)
+    assert settled == pytest.approx(-2e-3 * math.log(0.0025 / 0.04), rel=0.01)
+
+
+def test_toggle_worst_in_both_orders():
+    big, small = (0.04, 2e-3), (-0.01, 1e-3)
+    one = measure.toggle_response(*toggle_wave(big, small), [0.01, 0.05], 0.04, 0.0025)
+    two = measure.toggle_response(*toggle_wave(small, big), [0.01, 0.05], 0.04, 0.0025)
+    assert one == pytest.approx(two, rel=0.01)
+
+
+def test_toggle_span_past_the_run_fails():
+    time, value = toggle_wave((0.04, 2e-3), (-0.01, 1e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.toggle_response(time, value, [0.01, 0.07], 0.04, 0.0025)
+
+
+def test_toggle_that_never_settles_fails():
+    time = np.linspace(0, 0.09, 90001)
+    value = 0.2 + 0.05 * np.sin(2 * np.pi * 200 * time) * (time > 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.toggle_response(time, value, [0.01], 0.04, 0.0025)
+
+
+def test_toggle_command_prints_in_i0(tmp_path):
+    time, value = toggle_wave((0.04, 2e-3), (-0.01, 1e-3))
+    wave = write(tmp_path, ["time", "out"], [time, value])
+    out = run_main(["toggle", wave, "--signal", "out", "--edges", "0.01", "0.05", "--span", "0.04",
+                    "--unit", "0.5", "--band", "0.0025"])
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["toggle_excursion_i0"]) == pytest.approx(0.08, rel=1e-3)

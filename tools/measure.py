@@ -162,6 +162,29 @@ def settle_time(time, value, target, band):
     return float(time[last + 1])
 
 
+def toggle_response(time, value, edges, span, band):
+    """Worst excursion from the level before any edge, and worst settling time after one.
+
+    The level before an edge is the mean of the tenth of a span ahead of it. After the edge the
+    signal must end within band of its mean over the last tenth of the span; the settling time is
+    the start of the last stretch within that band, counted from the edge. An edge whose span runs
+    past the data fails.
+    """
+    moved, settled = 0.0, 0.0
+    for edge in edges:
+        if edge - 0.1 * span < time[0] or edge + span > time[-1] * (1 + 1e-9):
+            raise MeasureError(f"the toggle at {edge:g} s and its span lie outside the run")
+        before = float(np.mean(window(time, value, edge - 0.1 * span, edge)[1]))
+        after_time, after = window(time, value, edge, edge + span)
+        moved = max(moved, float(np.max(np.abs(after - before))))
+        final = float(np.mean(window(time, value, edge + 0.9 * span, edge + span)[1]))
+        start = settle_time(after_time, after, final, band)
+        if start is None:
+            raise MeasureError(f"the output ends outside its band after the toggle at {edge:g} s")
+        settled = max(settled, start - edge)
+    return moved, settled
+
+
 # command line
 
 def main(argv=None):
@@ -204,6 +227,16 @@ def main(argv=None):
     startup.add_argument("--vdd", type=float, required=True)
     startup.add_argument("--i0", type=float, required=True)
     startup.add_argument("--offset", help="probe whose final value is printed as offset_na")
+    startup.add_argument("--from", dest="origin", type=float, default=0.0,
+                         help="time the start is counted from, such as an EN edge; earlier samples are left out")
+
+    toggle = sub.add_parser("toggle")
+    toggle.add_argument("file")
+    toggle.add_argument("--signal", required=True)
+    toggle.add_argument("--edges", type=float, nargs="+", required=True, help="times of the toggles")
+    toggle.add_argument("--span", type=float, required=True, help="time from each edge to the next")
+    toggle.add_argument("--unit", type=float, required=True, help="I0 in the signal's unit")
+    toggle.add_argument("--band", type=float, required=True, help="settling band, in the signal's unit")
 
     args = parser.parse_args(argv)
     try:
@@ -228,7 +261,18 @@ def main(argv=None):
                               args.large_edge, args.large_stop)
             print(f"vref_excursion_mv = {1e3 * swing:.6g}")
         elif args.figure == "startup":
+            if args.origin > 0:
+                kept = time >= args.origin
+                if np.count_nonzero(kept) < 2:
+                    raise MeasureError(f"no samples after {args.origin:g} s")
+                data = {name: values[kept] for name, values in data.items()}
+                time = next(iter(data.values()))
             print_startup(data, time, args)
+        elif args.figure == "toggle":
+            signal = column(data, args.signal)
+            moved, settled = toggle_response(time, signal, args.edges, args.span, args.band)
+            print(f"toggle_excursion_i0 = {moved / args.unit:.6g}")
+            print(f"toggle_settle_ms = {1e3 * settled:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
@@ -301,7 +345,8 @@ def print_startup(data, time, args):
         else:
             latest = max(latest, settled)
 
-    # a probe that never settled counts as 1000 ms
+    # a probe that never settled counts as 1000 ms; with --from the time counts from that edge
+    latest -= getattr(args, "origin", 0.0)
     print(f"settle_ms = {1e3 * latest if math.isfinite(latest) else 1000.0:.6g}")
 
     power = args.vdd * (drawn + args.i0)
