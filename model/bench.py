@@ -167,6 +167,27 @@ def law_columns(data, found, settings, names):
     return {name: data[name][rows] for name in names}
 
 
+def positive_span(columns, phases):
+    """The steps of a staircase, sorted by setting, out to the last ones on each side where every
+    phase is still positive.
+
+    Far past 1000 I0 the starved phase of the splitter sits at the leakage floor, under 1 pA, and
+    can read at or under zero; the model's largest tone (m = 1000) stays inside the span that is
+    kept, and a tone that leaves it fails the model. A non-positive phase at rest fails here.
+    """
+    good = np.all([columns[name] > 0 for name in phases], axis=0)
+    middle = len(good) // 2
+    if not good[middle]:
+        raise BenchError("a phase is not positive at rest")
+    low = middle
+    while low > 0 and good[low - 1]:
+        low -= 1
+    high = middle
+    while high < len(good) - 1 and good[high + 1]:
+        high += 1
+    return {name: values[low:high + 1] for name, values in columns.items()}
+
+
 # corner
 
 def measure(folder, header, netlist):
@@ -212,7 +233,7 @@ def read(runs, filter_text):
                 model.Law(copy["u_l"][lower], copy["x_l"][lower]))
     data = table(runs["splitter"] / "law.txt")
     found = plateaus(data, ["p"])
-    split = law_columns(data, found, sorted(found), ["u_in", "u_u", "u_l"])
+    split = positive_span(law_columns(data, found, sorted(found), ["u_in", "u_u", "u_l"]), ["u_u", "u_l"])
     splitter_law = model.SplitterLaw(split["u_in"], split["u_u"], split["u_l"])
     data = table(runs["output"] / "law.txt")
     found = plateaus(data, ["p_u", "p_l"])

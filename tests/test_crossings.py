@@ -84,3 +84,13 @@ def test_typical_rows_are_listed_apart(tmp_path):
     assert problems == []
     assert misses == ["ff_low_cold: gain on the schematic: 1.2 dB (at least -1, at most 1) at fast"]
     assert typical == ["ff_low_cold: f3db_typical on the schematic: 177.3 Hz (at least 135, at most 165) at fast"]
+
+
+def test_a_run_in_the_40_hz_band_keeps_only_the_mode_rows_misses(tmp_path):
+    full_set(tmp_path, "ss_low_hot")
+    with open(tmp_path / "ss_low_hot__ac_bw1.log", "a") as handle:
+        handle.write("row f3db, missed on the schematic: 33.1 Hz (at least 110, at most 200) at slow bw=1\n")
+        handle.write("row bw40_f3db, missed on the schematic: 28.9 Hz (at least 29.3, at most 53.3) at slow bw=1\n")
+    rows, columns, problems, misses, typical = crossings.collect(str(tmp_path))
+    assert problems == []
+    assert misses == ["ss_low_hot: bw40_f3db on the schematic: 28.9 Hz (at least 29.3, at most 53.3) at slow bw=1"]

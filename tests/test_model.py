@@ -242,3 +242,19 @@ def test_plateaus_of_two_sources_keep_each_sweep_apart():
     found = bench.plateaus({"p_u": upper, "p_l": lower}, ["p_u", "p_l"])
     assert (7.5, 0.0) in found and (0.0, -7.5) in found
     assert upper[found[(7.5, 0.0)]] == 7.5 and lower[found[(0.0, 7.5)]] == 7.5
+
+
+# the splitter law's span
+
+def test_positive_span_cuts_each_side_at_its_last_positive_step():
+    columns = {"u_in": np.arange(-3.0, 4.0), "u_u": np.array([-1e-14, 1e-13, 1, 1, 1, 1, 1.0]),
+               "u_l": np.array([1, 1, 1, 1, 1, 0.0, 1])}
+    span = bench.positive_span(columns, ["u_u", "u_l"])
+    assert list(span["u_in"]) == [-2.0, -1.0, 0.0, 1.0]
+    assert list(span["u_u"]) == [1e-13, 1, 1, 1]
+
+
+def test_positive_span_fails_on_a_phase_that_is_not_positive_at_rest():
+    columns = {"u_in": np.arange(-1.0, 2.0), "u_u": np.array([1, 0.0, 1]), "u_l": np.ones(3)}
+    with pytest.raises(bench.BenchError):
+        bench.positive_span(columns, ["u_u", "u_l"])

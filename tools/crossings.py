@@ -23,11 +23,21 @@ COLUMNS = {
     "integrator_headroom": ("integrator_headroom", ["integrator_margin_v"]),
     "output_dc": ("output_dc", ["output_gain_error_pct", "output_headroom_mv"]),
     "junctions": ("junctions", ["junction_forward_mv"]),
+    "ac_bw1": ("ac", ["gain_db", "f3db_hz"]),
+    "thd_bw1+mi10": ("thd", ["thd_pct"]),
+    "startup_bw1": ("startup", ["settle_ms", "power_nw"]),
+    "powerdown_bw0": ("powerdown", ["en_off_idd_na", "settle_ms"]),
+    "powerdown_bw1": ("powerdown", ["settle_ms"]),
+    "toggle": ("toggle", ["toggle_excursion_i0", "toggle_settle_ms"]),
 }
 
 # Rows that the locked configuration holds at tt alone. `signoff sim --corner` judges every row at
 # the corner it is given, so their misses at a crossing are listed apart and fail nothing.
-TYPICAL_ONLY = {"f3db_typical", "function_typical", "noise", "power", "supply_shift", "thd_m30"}
+TYPICAL_ONLY = {"f3db_typical", "function_typical", "noise", "power", "supply_shift", "thd_m30",
+                "bw40_f3db_typical", "bw40_noise", "bw40_power", "en_off_idd_typical"}
+
+# rows of the 40 Hz band and the power-down
+MODE_ROWS = ("bw40_", "bw_", "en_", "model_bw40_")
 
 FIGURES = re.compile(r"^(\S+) [^:]*: (.*)$")
 PAIR = re.compile(r"^([A-Za-z_][\w.]*)=(\S+)$")
@@ -99,6 +109,9 @@ def collect(folder):
             else:
                 problems.append(f"{name}: no {figure}")
         for row_name, text in missed:
+            # a run in the 40 Hz band also judges the 150 Hz rows, which do not hold there
+            if "bw1" in label and not row_name.startswith(MODE_ROWS):
+                continue
             (typical if row_name in TYPICAL_ONLY else misses).append(f"{crossing}: {text}")
     if not rows:
         raise CrossingError(f"{folder} holds no crossing logs")
