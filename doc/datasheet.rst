@@ -21,7 +21,7 @@ Block diagram
                   IBIAS (I0 = 0.5 nA)
                      |
                +-----v-----+  VREF, PB, NB, Io1 : Io2 : Io3 = 8 : 6 : 13
-               |   bias    |-------------------------------------------------+
+  EN, BW ----> |   bias    |-------------------------------------------------+
                +-----------+                                                 |
                                  +------+         +------+         +------+
   IN --> [ GM splitter ] --u--> | int1 | --x1--> | int2 | --x2--> | int3 | --x3--> [ output ] --> OUT
@@ -58,6 +58,14 @@ Pins
    * - OUT
      - current output
      - filtered current, positive flowing out, into a node held near 0.9 V
+   * - EN
+     - CMOS input at VDD level
+     - high: on. Low: NB to VSS, PB and VREF to VDD, the start-up kick re-armed; the supply then
+       draws leakage only. A static input into one inverter, no current
+   * - BW
+     - CMOS input at VDD level
+     - low: 150 Hz. High: 40 Hz, every Io scaled by 4/14 through the Io line's feed. For about
+       10 ms after power-up and after EN rises the filter runs at 150 Hz whatever BW says
 
 Operating conditions
 --------------------

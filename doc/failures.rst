@@ -510,3 +510,50 @@ Dynamic range read at the top of the model's range
    106.3 dB, over the row's 80 dB. The transistors read 0.50% at m = 1000 at tt. Not mended: a
    larger m would leave the range where the integrator's copies were measured, and at slow they
    already collapse above about 330 nA (the model reaches 2% there at m = 521).
+
+Splitter law refused at the top of its staircase
+   After the bias block gained its mode switches the model bench stopped at tt with "the splitter
+   law needs rising inputs and positive phases". Cause: at the staircase's last step, 900 nA in
+   (1800 I0), the starved phase sits at the leakage floor and read -0.05 pA, against +0.38 pA
+   before; the new devices on NB and PB moved that floor by a fraction of a picoampere. Fix: the
+   model keeps the splitter's steps out to the last one on each side with both phases positive
+   (here 7.0, 548 nA in), which still holds the largest tone it integrates (m = 1000, 500 nA). It
+   reads f3db 149.98 Hz against 149.53 Hz on the transistors at tt (``--reuse`` of the failed run).
+
+Modes
+-----
+
+Figures in this section are from ``signoff sim signoff/pohsi.toml BENCH --corner C`` on the drawn
+integrator's extracted netlist, with ``--at bw=1`` for the 40 Hz band, unless the entry says
+otherwise.
+
+Io line copy ran 8% hot and followed VDD
+   The Io units' own diode line is fed through a PMOS mirror, and a plain 16/16 copy read 1.244 nA
+   against 1.153 nA in its diode at tt (f3db 160.8 Hz). Cause: the copy's VSD is about 1.55 V and
+   its diode's 0.79 V, and the kit's PMOS still gains current with drain voltage at L = 16, so the
+   error also follows VDD. Fix: both sides are self-cascoded, a 16/16 top under a 1 um bottom, so
+   each top sits about 4 VT under VDD whatever the copy's drain does. The bottom devices' W/L, 12
+   times the top's in the diode and 32 times in the copy, set the two tops' VSD a little apart, which
+   in weak inversion (1 - exp(-VSD/VT)) makes up what the NB and Io-line diodes lose against the
+   cascoded units they feed. Io2 reads 0.4934 nA at tt against 0.4941 nA with the Io gates on NB,
+   f3db 149.53 against 149.74 Hz, and the supply shift 0.038% (bias_op, ac and supply).
+
+Timer inverter stalled the first time step at slow
+   The power-up and bias_op failed at slow with "timestep too small" at the first time point, once
+   the band timer's inverter was drawn as 0.42/20 devices. Cause: the kit trap for long, narrow
+   devices at ss (the same stall that made the Io cascode bias 0.5/20). Fix: 0.5/20 for both
+   devices of that inverter; bias_op runs at tt, slow and fast.
+
+Kick injector fought the power-down switch
+   With EN low the supply drew 1.4 uA through the kick injector and the NB pull-down. Cause: EN low
+   holds the kick node at VSS to re-arm the start-up, which turns the injector fully on into NB
+   while the power-down switch holds NB at VSS. Fix: a PMOS switch under the injector, gated by EN's
+   inverter, opens it while EN is low.
+
+Power-down current read from a fallback operating point
+   The first power-down bench took the EN-low current from an operating point, and read -63 nA at
+   tt with BW low and 0.033 nA with BW high. Cause: with EN low most nodes are held only by leakage,
+   Newton missed the operating point even from a power-up with EN low, and the transient fallback
+   ended in a state that sourced current into VDD. Fix: the bench runs 500 ms with EN low from the
+   powered state and takes the larger of the last two 10 ms means of the supply current, which
+   read 0.030 nA at tt and 0.455 nA at fast, with under 0.0001 nA between the two windows.

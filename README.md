@@ -16,7 +16,7 @@ corner. Three integrators form the Bessel section by the systematic synthesis of
                   IBIAS (I0 = 0.5 nA)
                      |
                +-----v-----+  VREF = VDD - Vx, PB, NB, Io1 : Io2 : Io3 = 8 : 6 : 13
-               |   bias    |-------------------------------------------------+
+  EN, BW ----> |   bias    |-------------------------------------------------+
                +-----------+                                                 |
                                  +------+         +------+         +------+
   IN --> [ GM splitter ] --u--> | int1 | --x1--> | int2 | --x2--> | int3 | --x3--> [ output ] --> OUT
@@ -137,6 +137,14 @@ they stand in `signoff/pending`, which `make check` prints at the end.
 | `tools/offset.py` | the output offset record (`make offset`) |
 | `tests/` | tests of the measurements and scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, design review table, design failures, the crossing table and the drawn integrator's picture |
+
+Two static CMOS inputs at VDD level set the mode, each through one inverter in the bias block. EN
+high turns the filter on; EN low takes NB to VSS and PB and VREF to VDD, so that the supply draws
+leakage only, and re-arms the start-up kick. BW low gives the 150 Hz band; BW high scales every Io
+together by 4/14 for the 0.5 to 40 Hz monitoring band, by switching one feed branch of the Io units'
+own diode line, so no filter current path and no gate of a filter device is switched. For about
+10 ms after power-up and after EN rises the Io line stays on the 150 Hz feed, because the 40 Hz
+band would settle four times slower.
 
 The benches drive IN and IBIAS through 1 TOhm in parallel with 1 pF, the output of a cascoded
 nanoamp source, and load OUT with 0.9 V behind 100 kOhm and 1 pF.
