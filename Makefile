@@ -102,7 +102,7 @@ CROSSINGS := \
 	tt_high_hot/pohsi_crossings/tt_high_hot/-
 CROSSING_BENCHES := ac thd/mi=10 thd/mi=30 step startup headroom bias_op bias_vref splitter_dc \
 	splitter_step integrator_tails integrator_headroom output_dc junctions \
-	ac/bw=1 thd/bw=1+mi=10 startup/bw=1 powerdown/bw=0 powerdown/bw=1 toggle
+	ac/bw=1 thd/bw=1+mi=10 startup/bw=1 powerdown wake/bw=0 wake/bw=1 toggle
 CROSSING_JOBS ?= 4
 
 define CROSSING_JOB

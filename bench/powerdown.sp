@@ -1,4 +1,4 @@
-pohsi power-down: supply current with EN low, and the wake-up after 100 ms low
+pohsi power-down: supply current after 500 ms of EN low
 * include
 .include ip/pohsi.sp
 
@@ -17,7 +17,7 @@ cin in 0 1p
 * mode inputs from sources behind 1 kOhm with 100 ns edges
 * EN falls at 1 ms and rises again at `rise`. BW sits at bw.
 .param en=1
-.param rise=101m
+.param rise=1
 .param bw=0
 ven en_src 0 pwl(0 {en*vdd} 1m {en*vdd} 1.0001m 0 {rise} 0 {rise+100n} {en*vdd})
 ren en_src en 1k
@@ -36,15 +36,11 @@ hread read 0 vsense 1e9
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-* should Newton miss, the transient fallback runs 100 ms so that it ends in a settled state
+* should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
 optran 1 1 1 100u 100m 0
 
-* EN low for 500 ms: the supply current settles as leakage takes the nodes that EN leaves
+* EN low from 1 ms for 500 ms: the supply current settles as leakage takes the nodes that EN leaves
 * floating, and the larger mean of the last two 10 ms windows is the figure
-alterparam rise = 1
-reset
 tran 1m 501m 0 1m
 meas tran idd_late avg i(vdd) from=491m to=501m
 meas tran idd_early avg i(vdd) from=481m to=491m
@@ -59,21 +55,5 @@ let vref_off = vref_all[length(vref_all) - 1]
 echo "en_off_idd_na = $&idd_na"
 echo "en_off_drift_na = $&drift_na"
 echo "en_off_vref_v = $&vref_off"
-
-* wake-up: on, 100 ms low from 1 ms, then on again; settling judged against the last 5 ms
-let band_gate = 1.49e-3
-echo "nb $&band_gate" > bands.txt
-echo "pb $&band_gate" >> bands.txt
-echo "vref 0.005" >> bands.txt
-echo "out 0.025" >> bands.txt
-alterparam rise = 101m
-reset
-tran 50u 131m 0 50u
-let nb = v(ibias)
-let pb = v(xdut.pb)
-let vref = v(xdut.vref)
-let out = v(read)
-let supply = i(vdd)
-wrdata wake.txt nb pb vref out supply
 .endc
 .end

@@ -107,16 +107,15 @@ bias block, splitter and output stage (with junction areas and estimated wire lo
 drawn integrator's extracted netlist (Magic's, with each n-well's edge capacitance) in all three
 places.
 
-Runs: (1) ``signoff run signoff/pohsi.toml`` in the clean-clone CI run of commit bcc860f, which
-ends SIGNOFF PASS (the run of 8a12879, before the benches started from power-ups and the drawn
-integrator's fingers were merged, read the same to the digits shown but for one more mismatch
-sample at 70 C). (2) ``make crossings`` at commit 66fc27d (``doc/crossings.md``) for the crossed
-corners, whose netlists and benches are those of 8a12879, and ``signoff run
+Runs: (1) ``signoff run signoff/pohsi.toml`` in the clean-clone CI run of commit 76c98cf, which
+ends SIGNOFF PASS. (2) ``make crossings`` at commit e6358b5 (``doc/crossings.md``) for the crossed
+corners, whose netlists and benches are those of 76c98cf, and ``signoff run
 signoff/pohsi_crossings.toml`` in the CI run of (1) for the noise at tt, 1.62 V, 0 C. (3) ``make
 datasheet`` at commit 66fc27d for m = 100 and 300 at tt, and ``signoff sim signoff/pohsi.toml thd
---at mi=M --samples 0`` on the same tree for m = 1000 at tt and m = 500 at slow. (4) the model
-bench in run (1), which makes its own block runs and whole-filter .ac at each corner. (5) ``make
-offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench at tt and at slow.
+--at mi=M --samples 0`` on the same tree for m = 1000 at tt and m = 500 at slow, before the Io
+units had their own line (f3db then 149.7 Hz at tt). (4) the model bench in run (1), which makes its
+own block runs and whole-filter .ac at each corner. (5) ``make offset`` on the tree of (3), 24
+fixed-seed mismatch samples of the startup bench at tt and at slow.
 
 .. list-table::
    :header-rows: 1
@@ -132,28 +131,28 @@ offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench a
    * - Passband gain at 10 Hz (dB)
      - 0 +- 1
      - -0.026
-     - -0.072
-     - 0.006
-     - -0.070 (sf, 1.62 V, 0 C)
+     - -0.073
+     - 0.007
+     - -0.071 (sf, 1.62 V, 0 C)
      - transistors (1), (2)
    * - -3 dB frequency (Hz)
      - 135 to 165 at tt, 110 to 200
-     - 149.7
-     - 139.7
-     - 156.1
-     - 119.1 (ss, 1.62 V, 70 C), 183.9 (ff, 1.62 V, 0 C)
+     - 149.5
+     - 137.7
+     - 161.0
+     - 122.4 (ss, 1.62 V, 70 C), 181.6 (ff, 1.62 V, 0 C)
      - transistors (1), (2)
    * - Rejection of 1.5 kHz against 10 Hz, transient (dB)
      - 45 at tt, 40
-     - 63.7
-     - 67.7
-     - 62.3
+     - 64.0
+     - 68.7
+     - 61.5
      - not run
      - transistors (1)
    * - THD, 10 Hz at m = 10 (%)
      - under 2
-     - 0.27
-     - 0.23
+     - 0.28
+     - 0.24
      - 0.36
      - 0.39 (ff, 1.98 V, 70 C, MIM high)
      - transistors (1), (2)
@@ -161,8 +160,8 @@ offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench a
      - under 2 at tt (stretch)
      - 0.38
      - 0.35
-     - 0.44
-     - 0.50 (ff, 1.98 V, 70 C, MIM high)
+     - 0.43
+     - 0.49 (ff, 1.98 V, 70 C, MIM high)
      - transistors (1), (2)
    * - THD, 10 Hz at m = 100 / 300 / 500 / 1000 (%)
      -
@@ -180,24 +179,24 @@ offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench a
      - transistors, .noise (1), (2)
    * - Quiescent power, I0 included (nW)
      - under 100 at tt
-     - 80.1
-     - 69.2
-     - 92.2
-     - 93.7 (fs, 1.98 V, 70 C)
+     - 84.3
+     - 72.8
+     - 97.2
+     - 98.7 (fs, 1.98 V, 70 C)
      - transistors (1), (2)
    * - Step overshoot, I0 step (%)
      - under 3
      - 2.25
-     - 2.36
-     - 2.19
-     - 2.76 (ss, 1.62 V, 0 C, MIM low)
+     - 2.34
+     - 2.25
+     - 2.73 (ss, 1.62 V, 0 C, MIM low)
      - transistors (1), (2)
    * - Settling after a 100 us supply ramp (ms)
      - under 20
+     - 4.5
+     - 4.7
      - 4.6
-     - 5.0
-     - 5.0
-     - 5.6 (ss, 1.62 V, 70 C)
+     - 5.3 (ff, 1.98 V, 70 C, MIM high)
      - transistors (1), (2)
    * - Mismatch runs meeting gain and corner
      - 36 of 40 at slow
@@ -215,16 +214,16 @@ offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench a
      - transistors (5)
    * - -3 dB frequency (Hz)
      - 135 to 165 at tt (project row)
-     - 150.2
-     - 140.3
-     - 156.7
+     - 150.0
+     - 138.3
+     - 161.6
      -
      - model (4)
    * - Model against transistors, -3 dB frequency (%)
      - within 5
      - +0.30
-     - +0.44
-     - +0.38
+     - +0.43
+     - +0.34
      -
      - model (4)
    * - THD, 10 Hz at m = 10 / 30 (%)
@@ -237,8 +236,8 @@ offset`` on the same tree, 24 fixed-seed mismatch samples of the startup bench a
    * - Input-referred noise, 1 to 150 Hz (pA rms)
      -
      - 1.62
-     - 1.55
-     - 1.70
+     - 1.56
+     - 1.68
      -
      - model (4)
    * - Dynamic range (dB)
@@ -253,6 +252,99 @@ The dynamic range is the rms input at 2% THD over the integrated quiescent input
 THD at tt is still 0.47% at m = 1000, the top of its measured block laws, so the figure is taken at
 m = 1000 and is a lower bound. At slow the model reaches 2% at m = 516, and the transistors read
 1.26% at m = 500.
+
+40 Hz band and power-down
+-------------------------
+
+Project rows, scaled from the specification's rows for the 150 Hz band, with BW high unless the row
+says otherwise. Runs (1) and (2) as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 9 9 9 19 10
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Worst crossing
+     - Source, run
+   * - Passband gain at 10 Hz (dB)
+     - 0 +- 1
+     - -0.18
+     - -0.24
+     - -0.12
+     - -0.25 (ss, 1.62 V, 70 C)
+     - transistors (1), (2)
+   * - -3 dB frequency (Hz)
+     - 36 to 44 at tt, 29.3 to 53.3
+     - 41.5
+     - 39.5
+     - 45.4
+     - 35.1 (ss, 1.62 V, 70 C), 50.3 (ff, 1.62 V, 0 C)
+     - transistors (1), (2)
+   * - THD, 10 Hz at m = 10 (%)
+     - under 2
+     - 0.95
+     - 1.22
+     - 0.85
+     - 1.04 (sf, 1.62 V, 0 C)
+     - transistors (1), (2)
+   * - Input-referred noise, 1 to 40 Hz (pA rms)
+     - under 5 at tt (stretch)
+     - 1.33
+     -
+     -
+     - not run
+     - transistors, .noise (1)
+   * - Quiescent power, I0 included (nW)
+     - under 100 at tt
+     - 73.0
+     - 62.8
+     - 84.5
+     - 85.9 (fs, 1.98 V, 70 C)
+     - transistors (1), (2)
+   * - Settling after a 100 us supply ramp (ms)
+     - under 20
+     - 12.3
+     - 13.0
+     - 11.1
+     - 14.6 (ss, 1.62 V, 70 C)
+     - transistors (1), (2)
+   * - Model against transistors, -3 dB frequency (%)
+     - within 5
+     - +0.90
+     - +1.14
+     - +1.18
+     -
+     - model (4)
+   * - Supply current with EN low, after 500 ms (nA)
+     - under 1 at tt, 5
+     - 0.030
+     - 0.007
+     - 0.455
+     - 0.544 (sf, 1.98 V, 70 C)
+     - transistors (1), (2)
+   * - Wake-up after 100 ms of EN low, BW low / high (ms)
+     - under 20
+     - 5.2 / 11.7
+     - 14.7 / 16.1
+     - 4.6 / 10.8
+     - 15.5 / 17.6 (tt, 1.62 V, 0 C)
+     - transistors (1), (2)
+   * - Output move when BW toggles at rest (I0)
+     - under 0.1
+     - 0.045
+     - 0.036
+     - 0.062
+     - 0.057 (ff, 1.62 V, 70 C)
+     - transistors (1), (2)
+
+The wake-up is judged as the start-up is: NB, PB, VREF and the output within 5% of their values
+over the last 5 ms of a 30 ms window after EN rises. The supply current with EN low is the larger
+mean of the last two 10 ms windows of a 500 ms stretch with EN low, started from the powered state.
+Through each BW toggle at rest the output stays within 5% of I0 of its end value.
 
 Curves
 ------
@@ -294,7 +386,9 @@ Mismatch
 --------
 
 200 fixed-seed mismatch samples of the ac bench on the drawn filter (``make mismatch``, commit
-dc4135d, the sizes of today) give these yields against the gain and corner rows:
+dc4135d, the integrator's sizes of today, before the Io units had their own line) give these yields
+against the gain and corner rows. The Io line's feed mirror moves every Io together and is not in
+this record; it has not been rerun. In run (1) all 40 samples of each mismatch row meet.
 
 .. list-table::
    :header-rows: 1

@@ -331,6 +331,61 @@ otherwise.
        about 10% once the dividers are large. Sigma 7.5% to 3.8% on the schematic at slow, and
        3.95% on the drawn cell
 
+Review of the modes
+-------------------
+
+The design review of the plan raised the cases below for the modes (EN for power-down, BW for the
+0.5 to 40 Hz band) before they were built, as its findings 23 to 25 and 27. Figures are from ``make crossings`` at commit
+e6358b5 (eleven crossed corners, ``doc/crossings.md``) and from ``signoff sim`` at tt on the same
+tree, with the drawn integrator extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result today
+   * - The state-line delays sit on I_DC nodes, which BW does not scale, so a 4/15 feed would put
+       the 40 Hz corner at 36 to 38 Hz at tt with 5 to 8% to spare at the lowest crossing
+       (finding 23)
+     - serious
+     - The feed ratio is set from the tt .ac on the final sizing: 4 of 14 NB units into the Io
+       units' own diode line of 14 units
+     - rows bw40_f3db_typical (36 to 44 Hz at tt), bw40_f3db (29.3 to 53.3 Hz) and their crossings
+       at ff, 1.62 V, 0 C and ss, 1.62 V, 70 C
+     - 41.5 Hz at tt; 35.1 (ss, 1.62 V, 70 C) to 50.3 Hz (ff, 1.62 V, 0 C) over the crossings
+   * - EN low with NB at VSS and PB at VDD leaves the level-shifted tail gates floating, so the
+       tails come back within 40 to 150 ms at 70 C, and the kick stays disarmed (finding 24)
+     - serious
+     - EN low also pulls VREF to VDD and the kick node to VSS. The kick injector then has a PMOS
+       switch of its own, opened by EN low, because a re-armed kick otherwise drove 1.4 uA into the
+       NB pull-down (design failures, "Kick injector fought the power-down switch")
+     - rows en_off_idd_typical (1 nA at tt), en_off_idd (5 nA) and its crossing at sf, 1.98 V,
+       70 C, read after 500 ms with EN low
+     - 0.030 nA at tt, at most 0.544 nA over the crossings (sf, 1.98 V, 70 C)
+   * - The 40 Hz band settles four times slower, about 26 ms at tt after power-up (finding 25)
+     - moderate
+     - A timer node, charged from the PB line, holds the Io line on the 150 Hz feed for about
+       10 ms after power-up and after EN rises
+     - rows bw40_startup (20 ms), en_wake (20 ms, both bands) and their crossings
+     - start-up with BW high 12.3 ms at tt, at most 14.6 ms (ss, 1.62 V, 70 C); wake-up 5.2 and
+       11.7 ms at tt, at most 15.5 and 17.6 ms (tt, 1.62 V, 0 C), BW low and high
+   * - Switching the 27 Io gates between NB and another line dips NB, I_DC and VREF for 0.7 ms, an
+       output glitch of up to 2.5 I0 mid-signal (finding 27)
+     - minor
+     - The Io units sit on their own diode line, and BW switches a cascoded feed branch of 10 NB
+       units in or out of the PMOS mirror that feeds it; no filter current path or filter gate
+       is switched
+     - rows bw_toggle (0.1 I0) and bw_toggle_settle (20 ms) and the crossing at ff, 1.62 V, 70 C
+     - 0.045 I0 at tt, at most 0.057 I0 over the crossings, and the output never leaves 5% of I0
+       of its end value
+
+The Io line adds a PMOS mirror whose mismatch moves every Io together. Its devices are 256 um2 each,
+but no ``make mismatch`` record has been run on it yet; the mismatch row in CI (40 samples at ss,
+1.62 V, 70 C) is the only reading of it.
+
 Mismatch record
 ---------------
 

@@ -26,8 +26,9 @@ COLUMNS = {
     "ac_bw1": ("ac", ["gain_db", "f3db_hz"]),
     "thd_bw1+mi10": ("thd", ["thd_pct"]),
     "startup_bw1": ("startup", ["settle_ms", "power_nw"]),
-    "powerdown_bw0": ("powerdown", ["en_off_idd_na", "settle_ms"]),
-    "powerdown_bw1": ("powerdown", ["settle_ms"]),
+    "powerdown": ("powerdown", ["en_off_idd_na"]),
+    "wake_bw0": ("wake", ["settle_ms"]),
+    "wake_bw1": ("wake", ["settle_ms"]),
     "toggle": ("toggle", ["toggle_excursion_i0", "toggle_settle_ms"]),
 }
 

@@ -33,38 +33,59 @@ of 29.52 um square, 17.4 pF at typical) and the coefficients come from Io1 : Io2
 ## Results
 
 Every figure below is from `signoff run signoff/pohsi.toml` in the clean-clone CI run of commit
-bcc860f, which ends SIGNOFF PASS (the run of 8a12879, before the benches started from power-ups and
-the integrator's fingers were merged, read the same to the digits shown). The integrator is drawn and simulated in all three places from its
+76c98cf, which ends SIGNOFF PASS. The integrator is drawn and simulated in all three places from its
 own extracted netlist (Magic's, with each n-well's edge capacitance added); the bias block, splitter
 and output stage are schematics with junction areas and estimated wire loads. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
 
+150 Hz band (BW low):
+
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.026 | -0.072 | 0.006 |
-| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 149.7 | 139.7 | 156.1 |
-| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 63.7 | 67.7 | 62.3 |
-| THD, 10 Hz at m = 10 (%) | under 2 | 0.27 | 0.23 | 0.36 |
-| THD, 10 Hz at m = 30 (%, stretch at tt) | under 2 at tt | 0.38 | 0.35 | 0.44 |
+| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.026 | -0.073 | 0.007 |
+| -3 dB frequency (Hz) | 135 to 165 at tt, 110 to 200 | 149.5 | 137.7 | 161.0 |
+| Rejection of 1.5 kHz against 10 Hz, transient (dB) | 45 at tt, 40 | 64.0 | 68.7 | 61.5 |
+| THD, 10 Hz at m = 10 (%) | under 2 | 0.28 | 0.24 | 0.36 |
+| THD, 10 Hz at m = 30 (%, stretch at tt) | under 2 at tt | 0.38 | 0.35 | 0.43 |
 | Input-referred noise, 1 to 150 Hz (pA rms) | under 5 at tt | 1.81 | | |
-| Quiescent power, I0 included (nW) | under 100 at tt | 80.1 | 69.2 | 92.2 |
+| Quiescent power, I0 included (nW) | under 100 at tt | 84.3 | 72.8 | 97.2 |
 | Mismatch runs meeting gain and corner (of 40) | 36 at slow | | 40 | |
-| Step overshoot, I0 step (%) | under 3 | 2.25 | 2.36 | 2.19 |
-| Settling after a 100 us supply ramp (ms) | under 20 | 4.6 | 5.0 | 5.0 |
-| Model f3db against the transistors (%) | within 5 | +0.30 | +0.44 | +0.38 |
+| Step overshoot, I0 step (%) | under 3 | 2.25 | 2.34 | 2.25 |
+| Settling after a 100 us supply ramp (ms) | under 20 | 4.5 | 4.7 | 4.6 |
+| Model f3db against the transistors (%) | within 5 | +0.30 | +0.43 | +0.34 |
 | Dynamic range (dB, stretch, model) | 80 at tt | at least 106.8 | | |
 
+40 Hz band (BW high) and power-down, project rows scaled from the specification's:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Passband gain at 10 Hz (dB) | 0 +- 1 | -0.18 | -0.24 | -0.12 |
+| -3 dB frequency (Hz) | 36 to 44 at tt, 29.3 to 53.3 | 41.5 | 39.5 | 45.4 |
+| THD, 10 Hz at m = 10 (%) | under 2 | 0.95 | 1.22 | 0.85 |
+| Input-referred noise, 1 to 40 Hz (pA rms, stretch) | under 5 at tt | 1.33 | | |
+| Quiescent power, I0 included (nW) | under 100 at tt | 73.0 | 62.8 | 84.5 |
+| Settling after a 100 us supply ramp (ms) | under 20 | 12.3 | 13.0 | 11.1 |
+| Model f3db against the transistors (%) | within 5 | +0.90 | +1.14 | +1.18 |
+| Supply current with EN low, after 500 ms (nA) | under 1 at tt, 5 | 0.030 | 0.007 | 0.455 |
+| Wake-up after 100 ms of EN low, BW low / high (ms) | under 20 | 5.2 / 11.7 | 14.7 / 16.1 | 4.6 / 10.8 |
+| Output move when BW toggles at rest (I0) | under 0.1 | 0.045 | 0.036 | 0.062 |
+
+The output stays within 5% of I0 of its end value through each BW toggle (row bw_toggle_settle,
+0 ms at every corner).
+
 The last two rows are from the model bench, whose block runs and whole-filter .ac it makes itself
-at each corner. The model's own f3db is 150.2 / 140.3 / 156.7 Hz and its THD at m = 10 is 0.24 /
+at each corner. The model's own f3db is 150.0 / 138.3 / 161.6 Hz and its THD at m = 10 is 0.24 /
 0.22 / 0.29% (tt / slow / fast). Its THD at tt stays under 2% up to m = 1000, the top of its block
 laws, so the dynamic range is quoted there as a lower bound. The datasheet (`doc/datasheet.rst`)
 has every figure with its run, the plots and what was not run.
 
-The locked processes at their other ends give 119.1 Hz (slow at 70 C) and 183.9 and 156.0 Hz (fast
+The locked processes at their other ends give 122.4 Hz (slow at 70 C) and 181.6 and 160.9 Hz (fast
 at 1.62 V, 0 and 70 C), and all of the first 40 mismatch samples at slow with 70 C meet gain and
-corner (row mismatch_slow_hot, at least 95%; 39 of 40 before the fingers were merged, since each
-matched group now draws once, at the spread of its fingers' mean). Over 200 samples the f3db sigma is 3.95% at slow and
-3.46% at slow with 70 C, where 196 meet (`doc/mismatch.rst`). The crossed corners are in `doc/crossings.md`. The project's own rows
+corner (row mismatch_slow_hot, at least 95%). In the 40 Hz band the same crossings give 35.1 and
+50.3 Hz. Over 200 samples the f3db sigma was 3.95% at slow and 3.46% at slow with 70 C, where 196
+met (`doc/mismatch.rst`), a record taken before the Io units got their own line, whose feed mirror
+now moves every Io together; it has not been rerun. The crossed corners, with the mode benches,
+are in `doc/crossings.md`. The project's own rows
 (headroom, junctions, reference current, supply sensitivity, VREF, the splitter's copy error, the
 local loops' overshoot and ringing) are in `signoff/pohsi.toml`, `signoff/pohsi_crossings.toml` and
 `signoff/blocks/`, and their figures are in `doc/design_review.rst`. Two of them are not met at the
