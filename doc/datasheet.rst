@@ -107,9 +107,9 @@ bias block, splitter and output stage (with junction areas and estimated wire lo
 drawn integrator's extracted netlist (Magic's, with each n-well's edge capacitance) in all three
 places.
 
-Runs: (1) ``signoff run signoff/pohsi.toml`` in the clean-clone CI run of commit 76c98cf, which
+Runs: (1) ``signoff run signoff/pohsi.toml`` in the clean-clone CI run of commit 3a97aa7, which
 ends SIGNOFF PASS. (2) ``make crossings`` at commit e6358b5 (``doc/crossings.md``) for the crossed
-corners, whose netlists and benches are those of 76c98cf, and ``signoff run
+corners, whose netlists are those of 3a97aa7 (the power-down and wake-up then ran in one bench), and ``signoff run
 signoff/pohsi_crossings.toml`` in the CI run of (1) for the noise at tt, 1.62 V, 0 C. (3) ``make
 datasheet`` at commit 66fc27d for m = 100 and 300 at tt, and ``signoff sim signoff/pohsi.toml thd
 --at mi=M --samples 0`` on the same tree for m = 1000 at tt and m = 500 at slow, before the Io
@@ -175,7 +175,7 @@ fixed-seed mismatch samples of the startup bench at tt and at slow.
      - 1.81
      -
      -
-     - 1.63 (tt, 1.62 V, 0 C)
+     - 1.64 (tt, 1.62 V, 0 C)
      - transistors, .noise (1), (2)
    * - Quiescent power, I0 included (nW)
      - under 100 at tt

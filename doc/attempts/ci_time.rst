@@ -59,3 +59,10 @@ configurations integrator_tails, integrator_headroom, splitter_step and the X-no
 same to five digits, with no fallback (``signoff sim`` of each bench at each corner). The clean-clone
 ``.ci/run`` of commit bcc860f took 489 s of wall time and 2,759 CPU seconds (46 CPU-minutes), which
 on a 2-core machine comes to about 23 minutes.
+
+The mode rows (the 40 Hz band, the power-down and the BW toggle) then added runs: the model bench
+in the 40 Hz band at three corners, which prints only its corner there, the wake-up in both bands,
+the toggle, and the 40 Hz runs of ac, thd, noise and startup, with their crossings. The clean-clone
+``.ci/run`` of commit 3a97aa7 took 702 s of wall time and 4,270 CPU seconds (71 CPU-minutes), over
+the 60 CPU-minute aim; a 2-core machine needs about 36 minutes.
+

@@ -33,7 +33,7 @@ of 29.52 um square, 17.4 pF at typical) and the coefficients come from Io1 : Io2
 ## Results
 
 Every figure below is from `signoff run signoff/pohsi.toml` in the clean-clone CI run of commit
-76c98cf, which ends SIGNOFF PASS. The integrator is drawn and simulated in all three places from its
+3a97aa7, which ends SIGNOFF PASS. The integrator is drawn and simulated in all three places from its
 own extracted netlist (Magic's, with each n-well's edge capacitance added); the bias block, splitter
 and output stage are schematics with junction areas and estimated wire loads. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, MIM high) and fast (ff, 1.98 V, 70 C, MIM low).
@@ -128,11 +128,14 @@ Other jobs, outside CI:
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. On a clean
-clone of commit bcc860f with an empty HOME it took 8.1 minutes of wall time and 46 CPU-minutes (user
-time) on this 8-core machine with nothing else running, inside the 20 minutes and 60 CPU-minutes that
-CI aims at. A 2-core machine needs about 23 minutes for the same work. Most of it is the block rows
-at every corner of both whole-filter configurations (splitter_step, thd, integrator_tails and step at
-11 corners) and the model bench at three (`doc/attempts/ci_time.rst`).
+clone of commit 3a97aa7 with an empty HOME it took 11.7 minutes of wall time and 71 CPU-minutes (user
+time) on this 8-core machine with nothing else running. That is inside the 20 minutes that CI aims
+at, but over its 60 CPU-minutes since the mode rows came in (the model bench in the 40 Hz band at
+three corners, the wake-up in both bands, the toggle and the 40 Hz runs of ac, thd and startup);
+commit bcc860f, before them, took 8.1 minutes and 46 CPU-minutes. A 2-core machine needs about 36
+minutes. Most of the rest is the block rows at every corner of both whole-filter configurations
+(splitter_step, thd, integrator_tails and step at 11 corners) and the model bench
+(`doc/attempts/ci_time.rst`).
 signoff's last line is its verdict, and only SIGNOFF PASS is signed off. `signoff run --release` ends SIGNOFF PASS on
 `signoff/pohsi.toml` and `signoff/pohsi_integrator.toml`. On `signoff/pohsi_crossings.toml` it ends
 SIGNOFF OPEN, because two project rows stay unmet at sf, 1.62 V, 0 C (x_node_margin, -0.034 V, and
