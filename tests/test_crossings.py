@@ -75,22 +75,27 @@ def test_empty_folder_fails(tmp_path):
     assert crossings.main([str(tmp_path), "--out", str(tmp_path / "table")]) == 1
 
 
+def collect_with_misses(tmp_path, crossing, label, rows):
+    """A full set of logs for one crossing, with "row ..., missed" lines added to one run's log."""
+    full_set(tmp_path, crossing)
+    with open(tmp_path / f"{crossing}__{label}.log", "a") as handle:
+        for row in rows:
+            handle.write(f"row {row}\n")
+    return crossings.collect(str(tmp_path))
+
+
 def test_typical_rows_are_listed_apart(tmp_path):
-    full_set(tmp_path, "ff_low_cold", {"ac.f3db_hz": 177.3})
-    with open(tmp_path / "ff_low_cold__ac.log", "a") as handle:
-        handle.write("row f3db_typical, missed on the schematic: 177.3 Hz (at least 135, at most 165) at fast\n")
-        handle.write("row gain, missed on the schematic: 1.2 dB (at least -1, at most 1) at fast\n")
-    _, _, problems, misses, typical = crossings.collect(str(tmp_path))
+    _, _, problems, misses, typical = collect_with_misses(tmp_path, "ff_low_cold", "ac", [
+        "f3db_typical, missed on the schematic: 177.3 Hz (at least 135, at most 165) at fast",
+        "gain, missed on the schematic: 1.2 dB (at least -1, at most 1) at fast"])
     assert problems == []
     assert misses == ["ff_low_cold: gain on the schematic: 1.2 dB (at least -1, at most 1) at fast"]
     assert typical == ["ff_low_cold: f3db_typical on the schematic: 177.3 Hz (at least 135, at most 165) at fast"]
 
 
 def test_a_run_in_the_40_hz_band_keeps_only_the_mode_rows_misses(tmp_path):
-    full_set(tmp_path, "ss_low_hot")
-    with open(tmp_path / "ss_low_hot__ac_bw1.log", "a") as handle:
-        handle.write("row f3db, missed on the schematic: 33.1 Hz (at least 110, at most 200) at slow bw=1\n")
-        handle.write("row bw40_f3db, missed on the schematic: 28.9 Hz (at least 29.3, at most 53.3) at slow bw=1\n")
-    rows, columns, problems, misses, typical = crossings.collect(str(tmp_path))
+    _, _, problems, misses, _ = collect_with_misses(tmp_path, "ss_low_hot", "ac_bw1", [
+        "f3db, missed on the schematic: 33.1 Hz (at least 110, at most 200) at slow bw=1",
+        "bw40_f3db, missed on the schematic: 28.9 Hz (at least 29.3, at most 53.3) at slow bw=1"])
     assert problems == []
     assert misses == ["ss_low_hot: bw40_f3db on the schematic: 28.9 Hz (at least 29.3, at most 53.3) at slow bw=1"]
