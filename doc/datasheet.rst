@@ -386,9 +386,7 @@ Mismatch
 --------
 
 200 fixed-seed mismatch samples of the ac bench on the drawn filter (``make mismatch``, commit
-dc4135d, the integrator's sizes of today, before the Io units had their own line) give these yields
-against the gain and corner rows. The Io line's feed mirror moves every Io together and is not in
-this record; it has not been rerun. In run (1) all 40 samples of each mismatch row meet.
+1e93e1b, the netlists of run (1)) give these yields against the gain and corner rows:
 
 .. list-table::
    :header-rows: 1
@@ -401,14 +399,14 @@ this record; it has not been rerun. In run (1) all 40 samples of each mismatch r
      - Range (Hz)
    * - slow (ss, 1.62 V, 0 C)
      - 200 of 200
-     - 139.2
-     - 3.95%
-     - 120.2 to 151.5
+     - 137.0
+     - 3.99%
+     - 121.5 to 150.5
    * - slow at 70 C, the lowest crossing
-     - 196 of 200
-     - 118.9
-     - 3.46%
-     - 104.5 to 128.7
+     - 200 of 200
+     - 122.0
+     - 3.53%
+     - 110.8 to 132.8
 
 The specification's yield row covers slow at 1.62 V and 0 C. The project's row mismatch_slow_hot
 takes the first 40 samples at 70 C and asks at least 95% of them to meet. The mismatch note

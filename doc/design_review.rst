@@ -299,9 +299,12 @@ otherwise.
        square for 150 Hz
      - ``make mismatch`` (200 samples at slow and at slow with 70 C); row mismatch_slow_hot
        (40 samples, at least 95%) in ``signoff/pohsi.toml``
-     - f3db 149.74 Hz at tt. 200 of 200 samples at slow (sigma 3.95%) and 196 of 200 at slow
-       with 70 C (98%, sigma 3.46%, lowest 104.5 Hz), commit dc4135d (mismatch note). Row mismatch_slow_hot reads 1.0 (40 of 40) in the clean-clone CI run of
-       commit bcc860f, 0.975 at 8a12879 before the fingers were merged
+     - f3db 149.74 Hz at tt; 200 of 200 samples at slow (sigma 3.95%) and 196 of 200 at slow
+       with 70 C (98%, sigma 3.46%, lowest 104.5 Hz), commit dc4135d. With the modes' Io line
+       (commit 1e93e1b) f3db is 149.5 Hz at tt, and 200 of 200 samples meet at both (sigma 3.99%
+       and 3.53%, lowest 110.8 Hz) (mismatch note). Row mismatch_slow_hot reads 1.0 (40 of 40) in
+       the clean-clone CI runs of bcc860f and 3a97aa7, 0.975 at 8a12879 before the fingers were
+       merged
    * - The drawn loops were not in common centroid, so a gradient along the row of wells unbalanced
        U against L and the dividers against B
      - moderate
@@ -383,9 +386,9 @@ tree, with the drawn integrator extracted and the other blocks on their schemati
      - 0.045 I0 at tt, at most 0.057 I0 over the crossings, and the output never leaves 5% of I0
        of its end value
 
-The Io line adds a PMOS mirror whose mismatch moves every Io together. Its devices are 256 um2 each,
-but no ``make mismatch`` record has been run on it yet; the mismatch row in CI (40 samples at ss,
-1.62 V, 70 C) is the only reading of it.
+The Io line adds a PMOS mirror whose mismatch moves every Io together. Its top devices are 256 um2
+each, and ``make mismatch`` at commit 1e93e1b reads an f3db sigma of 3.99% at slow and 3.53% at
+slow with 70 C, 200 of 200 samples meeting at each (mismatch note).
 
 Mismatch record
 ---------------

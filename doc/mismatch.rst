@@ -7,8 +7,31 @@ reference pair B (b1, b2). A VT error between two of these devices moves the coe
 sigma(dVT)/(n VT), about 3% per millivolt at 0 C, so the dividers set most of the f3db spread.
 
 Today the dividers are a1u, a1l and b1 at 30/3 and a2u, a2l and b2 at 37.5/3 (section "Second
-sizing"). Over 200 samples on the extracted cell, the f3db sigma is 3.95% at slow and 3.46% at ss,
-1.62 V, 70 C, where 196 of 200 samples meet. The sections below keep the records of the earlier
+sizing"), and the Io units sit on a line of their own, fed through a self-cascoded PMOS mirror
+whose error moves every Io together. ``make mismatch`` at commit 1e93e1b (200 samples each, the
+extracted cell with its parallel fingers merged into m and mult lines) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Yield
+     - f3db mean (Hz)
+     - Sigma
+     - Range (Hz)
+   * - slow (ss, 1.62 V, 0 C)
+     - 200 of 200
+     - 137.0
+     - 3.99%
+     - 121.5 to 150.5
+   * - slow at 70 C
+     - 200 of 200
+     - 122.0
+     - 3.53%
+     - 110.8 to 132.8
+
+Before the Io line, at dc4135d, the sigma was 3.95% and 3.46% and 196 of 200 samples met at 70 C,
+where the mean sat 3.1 Hz lower (118.9 Hz). The sections below keep the records of the earlier
 sizes in the order they were made.
 
 Contributor table
