@@ -146,7 +146,7 @@ they stand in `signoff/pending`, which `make check` prints at the end.
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a block (`pohsi_bias`, `pohsi_splitter`, `pohsi_integrator`, `pohsi_output`) and the top level `pohsi.sp` |
-| `bench/` | whole-filter testbenches (ac, noise, thd, function, startup, step, supply, headroom, junctions) |
+| `bench/` | whole-filter testbenches (ac, noise, thd, function, startup, step, supply, headroom, junctions, and for the modes powerdown, wake and toggle) |
 | `bench/blocks/` | block testbenches, each loading its block with the next stage |
 | `signoff/` | the sign-off configuration, the locked limits (`pohsi.limits.toml`, never edited) and the pending list |
 | `layout/` | the drawn integrator's klayout.db script (`make layout`) and its picture (`make layout-png`, `doc/pohsi_integrator.png`) |
