@@ -82,14 +82,14 @@ has every figure with its run, the plots and what was not run.
 The locked processes at their other ends give 122.4 Hz (slow at 70 C) and 181.6 and 160.9 Hz (fast
 at 1.62 V, 0 and 70 C), and all of the first 40 mismatch samples at slow with 70 C meet gain and
 corner (row mismatch_slow_hot, at least 95%). In the 40 Hz band the same crossings give 35.1 and
-50.3 Hz. Over 200 samples (`make mismatch` at 1e93e1b) the f3db sigma is 3.99% at slow and 3.53% at slow
-with 70 C, and every sample meets at both (`doc/mismatch.rst`). The crossed corners, with the mode benches,
-are in `doc/crossings.md`. The project's own rows
-(headroom, junctions, reference current, supply sensitivity, VREF, the splitter's copy error, the
-local loops' overshoot and ringing) are in `signoff/pohsi.toml`, `signoff/pohsi_crossings.toml` and
-`signoff/blocks/`, and their figures are in `doc/design_review.rst`. Two of them are not met at the
-crossing sf, 1.62 V, 0 C (the X-node sinks, -0.034 V, and the headroom bench's sink window,
--0.018 V) and stand in `signoff/pending` after three recorded attempts.
+50.3 Hz. Over 200 samples (`make mismatch` at 1e93e1b) the f3db sigma is 3.99% at slow and 3.53% at
+slow with 70 C, and every sample meets at both (`doc/mismatch.rst`). The crossed corners, with the
+mode benches, are in `doc/crossings.md`. The project's own rows (headroom, junctions, reference
+current, supply sensitivity, VREF, the splitter's copy error, the local loops' overshoot and
+ringing) are in `signoff/pohsi.toml`, `signoff/pohsi_crossings.toml` and `signoff/blocks/`, and
+their figures are in `doc/design_review.rst`. Two of them are not met at the crossing sf, 1.62 V, 0
+C (the X-node sinks, -0.034 V, and the headroom bench's sink window, -0.018 V) and stand in
+`signoff/pending` after three recorded attempts.
 
 The drawn integrator (`layout/pohsi_integrator.py`, 200.0 by 160.4 um, 32,074 um2) passes the kit's KLayout DRC,
 Magic's full DRC and netgen LVS in `signoff run signoff/pohsi_integrator.toml`:
