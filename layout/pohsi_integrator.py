@@ -1,23 +1,13 @@
 """Draws the pohsi Sinh integrator with klayout.db, every size read from its schematic."""
 
 import math
-import re
 import sys
 
-import klayout.db as db
+from primitives import (END, GAP, MIM, NFET, PFET, SPACE, TAP_REACH, TAP_X, WELL, Drawing,
+                        body_tap, fingers, mim_unit, mos_strip, read_schematic, snap,
+                        strip_length, substrate_ring)
 
 CELL = "pohsi_integrator"
-PFET = "sky130_fd_pr__pfet_01v8"
-NFET = "sky130_fd_pr__nfet_01v8"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "boundary": (235, 4),
-    "met2_pin": (69, 16), "met3_pin": (70, 16),
-}
 
 # Floorplan: rows from top to bottom, each a list of wells (PMOS) or groups (NMOS).
 # A well is (net, first column, [device names]). Every well starts with a tap. "dummy" is an off
@@ -50,18 +40,8 @@ FLOORPLAN = [
     ("n", [("VSS", None, ["xn1", "xmcc0", "xncas", "xfn", "xfs", "xmcc1", "xn2"])]),
 ]
 
-# device rules (um), see the kit's DRC decks
-FINGER_MAX = 5.0      # widest finger
+# floorplan (um)
 UNIT_MAX = 11.0       # widest strip before it gets a tap at each end
-TAP_REACH = 14.5      # latch-up: every diffusion within 15 of a tap
-END = 0.30            # diffusion past the outer gates
-GAP = 0.30            # gate to gate, one contact column
-BAR = (-0.50, -0.20)  # gate bar below the diffusion
-PAD_Y = -0.65         # gate contact, under the first gate
-TAP_X = (-0.71, -0.30)  # tap ahead of a strip
-SPACE = 0.30          # active to active, implants meet half way
-IMPLANT = 0.125
-WELL = 0.20
 WELL_GAP = 1.60
 TRACK_PITCH = 0.50
 TRACK_WIDTH = 0.30
@@ -71,74 +51,6 @@ TRUNK_BERTH = 2.0
 TRUNK_WIDTH = 0.40
 MIM_GAP = 2.0
 MIM_STRAP = 0.60
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def parse_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.lower())
-    if not match:
-        raise ValueError(f"unparsed number {text}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def read_schematic(path):
-    ports, devices, inside = None, {}, False
-    for raw in open(path):
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == CELL:
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            if not words[0].lower().startswith("x"):
-                raise SystemExit(f"{path}: only kit devices can be drawn, not {words[0]}")
-            nodes = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=") for w in words[1:] if "=" in w)
-            devices[words[0]] = {"model": nodes[-1], "nodes": nodes[:-1],
-                                 "w": parse_number(params["w"]), "l": parse_number(params["l"])}
-    if ports is None:
-        raise SystemExit(f"{path}: no subcircuit {CELL}")
-    return ports, devices
-
-
-def fingers(width):
-    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-    # finger widths on the grid only, so the fingers sum to the schematic W
-    while abs(snap(width / count) * count - width) > 1e-6:
-        count += 1
-    return count, snap(width / count)
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(CELL)
-        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.axis = None
-
-    def flip(self, x):
-        return x if self.axis is None else 2 * self.axis - x
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = self.flip(x0), self.flip(x1)
-        box = db.Box(round(snap(min(x0, x1)) * 1000), round(snap(min(y0, y1)) * 1000),
-                     round(snap(max(x0, x1)) * 1000), round(snap(max(y0, y1)) * 1000))
-        self.top.shapes(self.index[layer]).insert(box)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        trans = db.Trans(round(snap(self.flip(x)) * 1000), round(snap(y) * 1000))
-        self.top.shapes(self.index[layer]).insert(db.Text(text, trans))
 
 
 class Row:
@@ -151,65 +63,15 @@ class Row:
         self.straps = []      # (x, top, net)
         self.wells = []       # (net, x0, x1)
 
-    def column(self, x, y0, y1, net):
-        """Contact column: licons in active, li1 over them, one mcon and a met1 strap."""
-        d = self.drawing
-        count = int((y1 - y0 - 2 * 0.06 + 0.17) / 0.34 + 1e-9)
-        if count < 1:
-            raise SystemExit(f"active of {y1 - y0:.3f} um is too narrow for a contact")
-        start = snap(y0 + (y1 - y0 - (count * 0.34 - 0.17)) / 2)
-        for k in range(count):
-            d.square("licon", x, start + 0.085 + 0.34 * k, 0.17)
-        top = start + count * 0.34 - 0.17
-        d.box("li", x - 0.085, start - 0.085, x + 0.085, top + 0.085)
-        d.square("mcon", x, top - 0.085, 0.17)
-        self.straps.append((x, top + 0.06, net))
-
     def tap(self, left, width, net):
-        d, y = self.drawing, self.base
-        right, top = left + TAP_X[1] - TAP_X[0], y + max(width, 0.42)
-        implant = "nsdm" if self.kind == "p" else "psdm"
-        d.box("tap", left, y, right, top)
-        d.box(implant, left - SPACE / 2, y - IMPLANT, right + SPACE / 2, top + IMPLANT)
-        self.column((left + right) / 2, y, top, net)
+        right, strap = body_tap(self.drawing, self.kind, left, self.base, width, net)
+        self.straps.append(strap)
         self.taps.append((left, right))
         return right
 
-    def unit(self, x0, count, width, length, drain, gate, source):
-        d, y = self.drawing, self.base
-        span = 2 * END + count * length + (count - 1) * GAP
-        d.box("diff", x0, y, x0 + span, y + width)
-        implant = "psdm" if self.kind == "p" else "nsdm"
-        d.box(implant, x0 - SPACE / 2, y - IMPLANT, x0 + span + SPACE / 2, y + width + IMPLANT)
-
-        # gates and their bar
-        for k in range(count):
-            gx = x0 + END + k * (length + GAP)
-            d.box("poly", gx, y + BAR[0], gx + length, y + width + 0.13)
-        last = x0 + END + (count - 1) * (length + GAP) + length
-        d.box("poly", x0 + END, y + BAR[0], last, y + BAR[1])
-        pad_x, pad_y = x0 + END + length / 2, y + PAD_Y
-        d.square("poly", pad_x, pad_y, 0.37)
-        d.square("licon", pad_x, pad_y, 0.17)
-        d.square("npc", pad_x, pad_y, 0.37)
-        d.box("li", pad_x - 0.085, pad_y - 0.165, pad_x + 0.085, pad_y + 0.165)
-        d.square("mcon", pad_x, pad_y, 0.17)
-        self.straps.append((pad_x, pad_y + 0.145, gate))
-
-        # source and drain columns
-        for k in range(count + 1):
-            if k == 0:
-                x = x0 + END - 0.15
-            elif k == count:
-                x = last + 0.15
-            else:
-                x = x0 + END + k * (length + GAP) - GAP / 2
-            self.column(x, y, y + width, source if k % 2 == 0 else drain)
-        return x0 + span
-
     def place(self, count, width, length, drain, gate, source, tap_net, start=None):
         """One strip of fingers, with a tap ahead of it at a start and for every NMOS strip."""
-        span = 2 * END + count * length + (count - 1) * GAP
+        span = strip_length(count, length)
         x0 = self.cursor + SPACE
         if start is not None or self.kind == "n":
             left = max(self.cursor + SPACE, start if start is not None else -1e9)
@@ -217,7 +79,9 @@ class Row:
             x0 = left - TAP_X[0]
         elif x0 + span - self.taps[-1][1] > TAP_REACH:
             x0 = self.tap(self.cursor + SPACE, width, tap_net) + SPACE
-        self.cursor = self.unit(x0, count, width, length, drain, gate, source)
+        self.cursor, straps = mos_strip(self.drawing, self.kind, x0, self.base, count, width,
+                                        length, drain, gate, source)
+        self.straps += straps
         self.actives.append((x0, self.cursor))
         if span > UNIT_MAX:
             self.cursor = self.tap(self.cursor + SPACE, width, tap_net)
@@ -352,7 +216,7 @@ def place_trunks(rows, channels, nets):
 
 
 def draw(schematic, gds_path, wells_path):
-    ports, devices = read_schematic(schematic)
+    ports, devices = read_schematic(schematic, CELL)
     mosfets = {n: d for n, d in devices.items() if d["model"] in (PFET, NFET)}
     caps = {n: d for n, d in devices.items() if d["model"] == MIM}
     others = [n for n, d in devices.items() if d["model"] not in (PFET, NFET, MIM)]
@@ -374,7 +238,7 @@ def draw(schematic, gds_path, wells_path):
     compensation = [caps[n] for n in sorted(caps) if n not in array]
     caps = [caps[n] for n in array]
 
-    drawing = Drawing()
+    drawing = Drawing(CELL)
     x_start = 2.0
     rows = place_rows(drawing, mosfets, x_start)
 
@@ -430,7 +294,7 @@ def draw(schematic, gds_path, wells_path):
     right = max(s[0] for row in rows for s in row.straps) + 3.0
     nmos = [row for row in rows if row.kind == "n"]
     ring = (x_start - 1.0, nmos[-1].bottom - 1.0, right, nmos[0].base + nmos[0].height + 1.2)
-    ring_tap(drawing, ring)
+    substrate_ring(drawing, ring)
 
     if caps:
         draw_capacitor(drawing, caps, trunks, x_start, rows[0].base + rows[0].height + 3.0)
@@ -456,14 +320,8 @@ def draw_capacitor(drawing, caps, trunks, x0, y0):
     x1 = x0 + columns * pitch_x - MIM_GAP
     y1 = y0 + 2 * pitch_y - MIM_GAP
     for k in range(len(caps)):
-        cx = x0 + (k % columns) * pitch_x
-        cy = y0 + (k // columns) * pitch_y
-        drawing.box("capm", cx, cy, cx + side_x, cy + side_y)
-        for offset in range(1, int(side_x / 2.0)):
-            drawing.square("via3", cx + 2.0 * offset, cy + side_y / 2, 0.20)
-        for offset in range(1, int(side_y / 2.0)):
-            if abs(2.0 * offset - side_y / 2) > 0.6:
-                drawing.square("via3", cx + side_x / 2, cy + 2.0 * offset, 0.20)
+        mim_unit(drawing, x0 + (k % columns) * pitch_x, y0 + (k // columns) * pitch_y, side_x,
+                 side_y)
 
     # met4 only over the via rows: Magic counts met4 over capm as coupling to the bottom plate
     for j in range(2):
@@ -534,23 +392,6 @@ def draw_compensation(drawing, caps, rows, channels, trunks):
     drawing.square("via2", x, y, 0.20)
     reach.setdefault((number, bottom), []).append(x)
     return reach
-
-
-def ring_tap(drawing, box):
-    x0, y0, x1, y1 = box
-    for side in ((x0, y0, x1, y0 + 0.41), (x0, y1 - 0.41, x1, y1),
-                 (x0, y0, x0 + 0.41, y1), (x1 - 0.41, y0, x1, y1)):
-        sx0, sy0, sx1, sy1 = side
-        drawing.box("tap", *side)
-        drawing.box("psdm", sx0 - IMPLANT, sy0 - IMPLANT, sx1 + IMPLANT, sy1 + IMPLANT)
-        drawing.box("li", sx0 + 0.12, sy0 + 0.12, sx1 - 0.12, sy1 - 0.12)
-        horizontal = sx1 - sx0 > sy1 - sy0
-        length = (sx1 - sx0) if horizontal else (sy1 - sy0)
-        for k in range(int((length - 1.0) / 2.0)):
-            if horizontal:
-                drawing.square("licon", sx0 + 1.0 + 2.0 * k, (sy0 + sy1) / 2, 0.17)
-            else:
-                drawing.square("licon", (sx0 + sx1) / 2, sy0 + 1.0 + 2.0 * k, 0.17)
 
 
 if __name__ == "__main__":
