@@ -124,7 +124,7 @@ Other jobs, outside CI:
 | `signoff` | the project's sign-off command, installed on the machine; see `signoff help` |
 | ngspice 45 | every simulation, called by signoff |
 | SKY130 PDK at `$PDK_ROOT` (sky130A) | device models |
-| KLayout's Python module (`$PYTHON_EXE`), Magic, netgen | the integrator's layout script, and DRC, LVS and extraction through signoff |
+| KLayout's Python module (`$PYTHON_EXE`, and importable by `python3` for `tests/test_primitives.py`), Magic, netgen | the layout scripts, and DRC, LVS and extraction through signoff |
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. On a clean
@@ -150,7 +150,7 @@ they stand in `signoff/pending`, which `make check` prints at the end.
 | `bench/` | whole-filter testbenches (ac, noise, thd, function, startup, step, supply, headroom, junctions) |
 | `bench/blocks/` | block testbenches, each loading its block with the next stage |
 | `signoff/` | the sign-off configuration, the locked limits (`pohsi.limits.toml`, never edited) and the pending list |
-| `layout/` | the drawn integrator's klayout.db script (`make layout`) and its picture (`make layout-png`, `doc/pohsi_integrator.png`) |
+| `layout/` | the drawn integrator's klayout.db script (`make layout`), the device primitives that every drawn cell imports (`primitives.py`) and the picture (`make layout-png`, `doc/pohsi_integrator.png`) |
 | `tools/measure.py` | transient measurements (THD, ringing, rejection, overshoot, settling, power) |
 | `tools/junctions.py` | largest forward bias of any MOS source or drain junction, from the junction bench's operating points |
 | `tools/wells.py` | adds each n-well's edge capacitance to Magic's netlist of the drawn integrator and merges its parallel fingers (`make extracted`) |
