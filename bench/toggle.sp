@@ -39,7 +39,8 @@ set wr_vecnames
 save v(read)
 * should Newton miss, the transient fallback runs 100 ms so that it ends in the powered state
 optran 1 1 1 100u 100m 0
-tran 20u 85m 0 20u
+* 100 us steps read the largest move within 0.1% of 20 us steps at fast (0.06208 against 0.06212 I0)
+tran 100u 85m 0 100u
 let out = v(read)
 wrdata toggle.txt out
 .endc

@@ -47,6 +47,7 @@ echo "nb $&band_gate" > bands.txt
 echo "pb $&band_gate" >> bands.txt
 echo "vref 0.005" >> bands.txt
 echo "out 0.025" >> bands.txt
+* 100 us steps lost the settling at tt, 1.62 V, 0 C (1000 ms against 15.5 ms), so the steps stay at 50 us
 tran 50u 131m 0 50u
 let nb = v(ibias)
 let pb = v(xdut.pb)
