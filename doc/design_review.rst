@@ -287,8 +287,8 @@ otherwise.
      - CI time in the README
      - met at bcc860f: its clean-clone ``.ci/run`` took 8.1 min and 46 CPU-minutes on an 8-core
        machine with nothing else running (about 23 min on 2 cores), against 44 min and 197
-       CPU-minutes at 8a12879, and every figure read as before. With the mode rows, 3a97aa7 took
-       11.7 min and 71 CPU-minutes, over the CPU aim again (design failures, "CI over its time")
+       CPU-minutes at 8a12879, and every figure read as before. With the mode rows, b39d6ed took
+       12.0 min and 72 CPU-minutes, over the CPU aim again (design failures, "CI over its time")
    * - At ss, 1.62 V, 70 C (a legal corner) 31 of 200 samples missed 110 Hz (84.5%), and tt sat at
        145.8 Hz
      - serious

@@ -306,8 +306,8 @@ CI over its time
    at 11 corners. Fix: the two entries above (power-ups as nodesets, merged fingers), the model's
    tones integrated by LSODA with the m = 10 and 30 tones shared with the dynamic range, and shorter
    transients where no window is read. The clean-clone ``.ci/run`` of commit bcc860f took 8.1
-   minutes and 46 CPU-minutes on this 8-core machine; with the mode rows, 3a97aa7 took 11.7
-   minutes and 71 CPU-minutes, over the aim again (README). The steps and their figures are in
+   minutes and 46 CPU-minutes on this 8-core machine; with the mode rows, b39d6ed took 12.0
+   minutes and 72 CPU-minutes, over the aim again (README). The steps and their figures are in
    ``doc/attempts/ci_time.rst``.
 
 Overshoot read from noise

@@ -65,4 +65,5 @@ in the 40 Hz band at three corners, which prints only its corner there, the wake
 the toggle, and the 40 Hz runs of ac, thd, noise and startup, with their crossings. The clean-clone
 ``.ci/run`` of commit 3a97aa7 took 702 s of wall time and 4,270 CPU seconds (71 CPU-minutes), over
 the 60 CPU-minute aim; a 2-core machine needs about 36 minutes.
-
+The toggle bench then moved to 100 us steps and the layout primitives to a module of their own;
+the clean-clone ``.ci/run`` of commit b39d6ed took 722 s and 4,344 CPU seconds (72 CPU-minutes).

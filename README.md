@@ -127,7 +127,7 @@ Other jobs, outside CI:
 | Python 3 with numpy, scipy, pytest, matplotlib | the model, the measurements of the transient benches, the plots and their tests (`requirements.txt`) |
 
 `.ci/run` installs the Python packages and `make`, then runs `make sim` and `make check`. On a clean
-clone of commit 3a97aa7 with an empty HOME it took 11.7 minutes of wall time and 71 CPU-minutes (user
+clone of commit b39d6ed with an empty HOME it took 12.0 minutes of wall time and 72 CPU-minutes (user
 time) on this 8-core machine with nothing else running. That is inside the 20 minutes that CI aims
 at, but over its 60 CPU-minutes since the mode rows came in (the model bench in the 40 Hz band at
 three corners, the wake-up in both bands, the toggle and the 40 Hz runs of ac, thd and startup);
