@@ -16,7 +16,6 @@ cin in 0 1p
 
 * mode inputs from sources behind 1 kOhm: EN high, BW up at 5 ms and down at 45 ms, 100 ns edges
 .param en=1
-.param bw=0
 ven en_src 0 {en*vdd}
 ren en_src en 1k
 vbw bw_src 0 pwl(0 0 5m 0 5.0001m {vdd} 45m {vdd} 45.0001m 0)

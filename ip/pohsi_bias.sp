@@ -25,9 +25,9 @@ XPF6 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8
 * 40 Hz: 4 of the 14 feed units (set from the tt .ac, see the design review's finding 23).
 XNIO NIO NIO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=14 mult=14  $ Io line diode, 14 units
 XFU feed_a NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4  $ fixed feed, 4 NB units
-XFUC pf NBC feed_a VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4  $ cascode, as the Io units have
+XFUC pf NBC feed_a VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4  $ cascode, as the Io units have, not matched
 XFS feed_b NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=10 mult=10  $ switched feed, 10 NB units
-XFSC feed_sw NBC feed_b VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=10  $ cascode
+XFSC feed_sw NBC feed_b VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=10  $ cascode, not matched
 XFSW pf sel150 feed_sw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ switch, on for 150 Hz (BW low)
 XFST pf early feed_sw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ switch, on until the timer runs out
 * The mirror is self-cascoded: a plain 16/16 copy into the Io line, 0.75 V further from its
@@ -96,14 +96,14 @@ XTP early timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=
 
 * mode inputs, one inverter each
 XENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ enb high when EN is low
-XENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: drives only switch gates
 XBWN sel150 BW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ sel150 high when BW is low
-XBWP sel150 BW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBWP sel150 BW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: drives one switch gate
 
 * power-down: EN low takes NB to VSS, PB and VREF to VDD, and empties the kick and the timer
 * With VREF at VDD no loop PMOS has a VSG and no tail gate floats back on (finding 24).
 XDNB NB enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long, so that it leaks little into NB when on
-XDPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XDPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long, so that it leaks little from PB when off
 XDVR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ charges the 31 pF VREF capacitor
 XDK kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ re-arms the kick
 XDT timer enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ restarts the timer
