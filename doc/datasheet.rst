@@ -64,8 +64,9 @@ Pins
        draws leakage only. A static input into one inverter, no current
    * - BW
      - CMOS input at VDD level
-     - low: 150 Hz. High: 40 Hz, every Io scaled by 4/14 through the Io line's feed. For about
-       10 ms after power-up and after EN rises the filter runs at 150 Hz whatever BW says
+     - low: 150 Hz. High: 40 Hz, every Io scaled by 4/14 through the Io line's feed. BW takes
+       effect at once after power-up and after EN rises (the band timer runs out within the supply
+       ramp)
 
 Operating conditions
 --------------------

@@ -371,8 +371,9 @@ tree, with the drawn integrator extracted and the other blocks on their schemati
      - 0.030 nA at tt, at most 0.544 nA over the crossings (sf, 1.98 V, 70 C)
    * - The 40 Hz band settles four times slower, about 26 ms at tt after power-up (finding 25)
      - moderate
-     - A timer node, charged from the PB line, holds the Io line on the 150 Hz feed for about
-       10 ms after power-up and after EN rises
+     - A timer node charged from the PB line was to hold the 150 Hz feed for about 10 ms. It
+       fails, because it runs out within the supply ramp and just after EN rises. The rows listed
+       are met without it
      - rows bw40_startup (20 ms), en_wake (20 ms, both bands) and their crossings
      - start-up with BW high 12.3 ms at tt, at most 14.6 ms (ss, 1.62 V, 70 C); wake-up 5.2 and
        11.7 ms at tt, at most 15.5 and 17.6 ms (tt, 1.62 V, 0 C), BW low and high

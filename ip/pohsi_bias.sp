@@ -87,9 +87,10 @@ XKS ksrc enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 p
 XKC kick VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds kick low through the supply ramp
 
 * band timer
-* After power-up and after EN rises the Io line runs on the 150 Hz feed until the timer node passes
-* the inverter's threshold, about 10 ms on, because the 40 Hz band would settle four times slower.
-XTI timer PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ about I0/8 from the PB line
+* The Io line runs on the 150 Hz feed only until the timer node passes the inverter's threshold.
+* The start-up kick lifts NB and pulls PB low, so XTI fills the timer within the supply ramp and
+* just after EN rises, and BW takes effect at once.
+XTI timer PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ about I0/8 from the PB line at rest only
 XTC timer VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, starts empty like the kick
 XTN early timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ weak inverter: the timer crosses its
 XTP early timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ threshold slowly, so long devices limit the shoot-through

@@ -165,9 +165,9 @@ Two static CMOS inputs at VDD level set the mode, each through one inverter in t
 high turns the filter on; EN low takes NB to VSS and PB and VREF to VDD, so that the supply draws
 leakage only, and re-arms the start-up kick. BW low gives the 150 Hz band; BW high scales every Io
 together by 4/14 for the 0.5 to 40 Hz monitoring band, by switching one feed branch of the Io units'
-own diode line, so no filter current path and no gate of a filter device is switched. For about
-10 ms after power-up and after EN rises the Io line stays on the 150 Hz feed, because the 40 Hz
-band would settle four times slower.
+own diode line, so no filter current path and no gate of a filter device is switched. BW takes
+effect as soon as the bias comes up, after power-up and after EN rises. The band timer was meant to
+hold the 150 Hz feed for about 10 ms, but it fails to, because it runs out within the supply ramp.
 
 The benches drive IN and IBIAS through 1 TOhm in parallel with 1 pF, the output of a cascoded
 nanoamp source, and load OUT with 0.9 V behind 100 kOhm and 1 pF.
